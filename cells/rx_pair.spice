@@ -1,0 +1,31 @@
+* rx_pair: common-gate receiver and its replica arm
+.subckt rx_pair vdd vss pd vinr vcg vsink vfs vfr_lp
+
+* signal arm
+* 20 um at 100 uA gives gm + gmb near 2 mS, so pd sees about 0.5 kOhm
+xmcs vfs vcg pd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+* 4.5 kOhm load sets about 0.46 V of drop at 102 uA
+xrls vdd vfs vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+* sink of 80 uA, 4x the bias reference, wide for 0.15 V of Vds
+xmsks pd vsink sks vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+* 2.5 kOhm degeneration, 0.2 V, keeps the sink noise near 4kT/R
+xrdgs sks vss vss sky130_fd_pr__res_high_po w=1.41 l=9.64
+
+* replica arm
+xmcr vfr vcg vinr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+xrlr vdd vfr vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+xmskr vinr vsink skr vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+xrdgr skr vss vss sky130_fd_pr__res_high_po w=1.41 l=9.64
+* dummy shunt against the bench 10 kOhm
+xrdum vinr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+* replica low-pass, about 2 MHz, so the replica adds little noise
+xrf vfr vfr_lp vss sky130_fd_pr__res_high_po w=0.35 l=52.9
+xcf vfr_lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire loads
+cw1 pd vss 20f
+cw2 vinr vss 20f
+cw3 vfs vss 10f
+cw4 vfr vss 10f
+.ends

@@ -1,0 +1,380 @@
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.eye import EyeError, measure_eye  # noqa: E402
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+prbs7 = load_bench("prbs7")
+
+BIT = 8e-9
+START = 100e-9
+LIT = 20e-6
+HIGH = 0.6
+PATTERN = np.array(prbs7.prbs7())
+
+
+# Synthetic waveforms
+
+def grid(step=10e-12, bits=131):
+    return np.arange(0.0, START + bits * BIT, step)
+
+
+def light(time, bits=PATTERN, edge=0.5e-9):
+    # edges centred on the bit boundaries, dark before and after the pattern
+    levels = np.r_[0, bits, 0]
+    times, values = [0.0], [0.0]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = START + (index - 1) * BIT
+            times += [boundary - edge / 2, boundary + edge / 2]
+            values += [levels[index - 1] * LIT, levels[index] * LIT]
+    times.append(max(time[-1], times[-1] + BIT))
+    values.append(values[-1])
+    return np.interp(time, times, values)
+
+
+def first_order(time, delay, tau, bits=PATTERN, high=HIGH, low=0.0):
+    """Ideal steps through one pole, starting `delay` after each input bit."""
+    position = (time - START - delay) / BIT
+    count = int(np.ceil(position.max())) + 1
+    targets = np.full(max(count, len(bits)), low)
+    targets[:len(bits)] = np.where(bits == 1, high, low)
+
+    decay = math.exp(-BIT / tau)
+    begins = np.empty(len(targets) + 1)
+    begins[0] = low
+    for index, target in enumerate(targets):
+        begins[index + 1] = target + (begins[index] - target) * decay
+
+    index = np.clip(np.floor(position).astype(int), 0, len(targets) - 1)
+    elapsed = time - START - delay - index * BIT
+    wave = targets[index] + (begins[index] - targets[index]) * np.exp(-elapsed / tau)
+    wave[position < 0] = low
+    return wave, begins[1:len(bits) + 1]
+
+
+def expected_opening(bit_ends, bits=PATTERN, last=100):
+    ends, labels = bit_ends[-last:], bits[-last:] == 1
+    return ends[labels].min() - ends[~labels].max()
+
+
+# Measurement
+
+def test_first_order_opening_and_phase():
+    time = grid()
+    delay, tau = 2.3e-9, 2e-9
+    output, ends = first_order(time, delay, tau)
+    eye = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+
+    expected = expected_opening(ends)
+    assert expected == pytest.approx(HIGH * (1 - 2 * math.exp(-BIT / tau)), abs=5e-3)
+    assert eye.opening == pytest.approx(expected, abs=1e-4)
+    # the best sample is the last instant of each bit
+    assert eye.phase == pytest.approx(delay + BIT, abs=1e-12)
+
+
+def test_slow_pole_closes_eye_to_exact_value():
+    time = grid()
+    output, ends = first_order(time, 5e-9, 9e-9)
+    eye = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+    assert eye.opening == pytest.approx(expected_opening(ends), abs=1e-4)
+    assert eye.opening < 0.15
+
+
+def test_inverted_output_gives_negative_opening():
+    time = grid()
+    output, _ = first_order(time, 2.3e-9, 2e-9)
+    eye = measure_eye(time, -output, light(time), BIT, 100, pattern_bits=127)
+    assert eye.opening < -0.2
+
+
+def test_closed_eye_is_not_clipped():
+    time = grid()
+    output, ends = first_order(time, 1e-9, 20e-9)
+    eye = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+    # a closed eye can open a little away from the bit end, never below it
+    assert expected_opening(ends) <= eye.opening < -0.09
+
+
+def test_later_light_moves_phase_by_one_bit():
+    time = grid()
+    delay = 5e-9
+    output, _ = first_order(time, delay, 2e-9)
+    eye = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+    early = measure_eye(time, output, light(time + BIT), BIT, 100, start=START - BIT,
+                        pattern_bits=127)
+    assert eye.phase == pytest.approx(delay + BIT, abs=1e-12)
+    assert early.phase == pytest.approx(delay + 2 * BIT, abs=1e-12)
+    assert early.opening == pytest.approx(eye.opening, abs=1e-9)
+
+
+def test_given_start_matches_fitted_grid():
+    time = grid()
+    output, _ = first_order(time, 2.3e-9, 2e-9)
+    fitted = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+    given = measure_eye(time, output, light(time), BIT, 100, start=START, pattern_bits=127)
+    assert given == pytest.approx(fitted, abs=1e-12)
+
+
+def two_windows(first, second, delay=3e-9, settle=0.1e-9):
+    """Output that holds the bit at one pair of levels, then at another."""
+    times, values = [0.0], [first[0]]
+    for index, bit in enumerate(PATTERN):
+        begin = START + delay + index * BIT
+        times += [begin + settle, begin + BIT / 2 - settle,
+                  begin + BIT / 2 + settle, begin + BIT - settle]
+        values += [first[bit]] * 2 + [second[bit]] * 2
+    times.append(START + 140 * BIT)
+    values.append(first[0])
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_best_of_two_phases_wins_in_either_order(wide_first):
+    wide, narrow = (-0.05, 0.35), (0.10, 0.30)
+    first, second = (wide, narrow) if wide_first else (narrow, wide)
+    delay = 3e-9
+    time, output = two_windows(first, second, delay)
+    current_time = grid(step=50e-12)
+    eye = measure_eye(time, output, light(current_time), BIT, 100,
+                      current_time=current_time, pattern_bits=127)
+
+    assert eye.opening == pytest.approx(0.40, abs=1e-9)
+    window = delay if wide_first else delay + BIT / 2
+    assert window < eye.phase < window + BIT / 2
+
+
+# Bad input
+
+def good_record():
+    time = grid(step=50e-12)
+    output, _ = first_order(time, 2.3e-9, 2e-9)
+    return time, output, light(time)
+
+
+def test_nan_output_raises():
+    time, output, current = good_record()
+    output[5000] = np.nan
+    with pytest.raises(EyeError, match="NaN"):
+        measure_eye(time, output, current, BIT)
+
+
+def test_time_going_backwards_raises():
+    time, output, current = good_record()
+    time[100], time[101] = time[101], time[100]
+    with pytest.raises(EyeError, match="backwards"):
+        measure_eye(time, output, current, BIT)
+
+
+def test_mismatched_lengths_raise():
+    time, output, current = good_record()
+    with pytest.raises(EyeError, match="points"):
+        measure_eye(time, output[:-1], current, BIT)
+    with pytest.raises(EyeError, match="points"):
+        measure_eye(time, output, current[:-1], BIT)
+
+
+def test_empty_record_raises():
+    with pytest.raises(EyeError):
+        measure_eye([], [], [], BIT)
+
+
+def test_too_few_bits_raise():
+    time = grid(bits=60)
+    output, _ = first_order(time, 2.3e-9, 2e-9)
+    with pytest.raises(EyeError, match="bits"):
+        measure_eye(time, output, light(time), BIT, 100)
+
+
+def test_short_output_record_raises():
+    time, output, current = good_record()
+    cut = time < START + 127 * BIT
+    with pytest.raises(EyeError, match="output record"):
+        measure_eye(time[cut], output[cut], current[cut], BIT, 100, pattern_bits=127)
+
+
+def test_dark_input_raises():
+    time, output, _ = good_record()
+    with pytest.raises(EyeError, match="never positive"):
+        measure_eye(time, output, np.zeros_like(time), BIT)
+
+
+def test_negative_light_raises():
+    time, output, current = good_record()
+    with pytest.raises(EyeError, match="negative"):
+        measure_eye(time, output, -current + 1e-9, BIT)
+
+
+def test_no_zeros_in_last_bits_raises():
+    bits = np.r_[1, 0, np.ones(125, dtype=int)]
+    time = grid()
+    output, _ = first_order(time, 2.3e-9, 2e-9, bits=bits)
+    with pytest.raises(EyeError, match="all 1"):
+        measure_eye(time, output, light(time, bits=bits), BIT, 100, pattern_bits=127)
+
+
+def test_wrong_bit_period_raises():
+    time, output, current = good_record()
+    with pytest.raises(EyeError, match="bit grid"):
+        measure_eye(time, output, current, 8.7e-9)
+
+
+# Light source
+
+def pattern_time(token):
+    match = re.fullmatch(r"\{prbs_start(?:\+([0-9.]+)n)?\}", token)
+    assert match, token
+    return float(match.group(1) or 0) * 1e-9
+
+
+def test_light_source_is_current_prbs7():
+    path = ROOT / "benches" / "prbs7_light.inc"
+    text = path.read_text()
+    assert text.splitlines()[0] == "* Generated by benches/prbs7.py. Do not edit."
+    assert subprocess.run([sys.executable, str(ROOT / "benches" / "prbs7.py"), "--check"],
+                          capture_output=True).returncode == 0
+
+    cards = [line for line in text.splitlines() if not line.startswith("*")]
+    assert cards[0] == "ilight pd 0 PWL("
+    body = " ".join(line.lstrip("+") for line in cards[1:]).replace(")", " ")
+    tokens = body.split()
+    assert tokens[:2] == ["0", "0"]
+    times = [pattern_time(token) for token in tokens[2::2]]
+    values = [{"0": 0.0, "20u": LIT}[token] for token in tokens[3::2]]
+    assert np.all(np.diff(times) > 0)
+
+    centres = (np.arange(127) + 0.5) * BIT
+    bits = (np.interp(centres, times, values) > LIT / 2).astype(int)
+    assert list(bits) == prbs7.prbs7()
+    assert values[-1] == 0.0
+
+    # x^7 + x^6 + 1 with the seed sent first
+    assert list(bits[:13]) == [1] * 7 + [0] * 6
+    assert bits.sum() == 64
+    cyclic = np.r_[bits, bits[:7]]
+    assert all(cyclic[n + 7] == cyclic[n + 1] ^ cyclic[n] for n in range(127))
+
+
+# Post script
+
+def write_eye_dat(path, single_scale=True, header=True, rows=None):
+    time = grid(step=50e-12)
+    output, _ = first_order(time, 2.3e-9, 2e-9)
+    current = light(time)
+    # spacing as ngspice 45 writes it
+    lines = []
+    if header:
+        names = ["time", "v(outp)-v(outn)", "@ilight[current]"]
+        if not single_scale:
+            names = ["time", names[1], "time", names[2]]
+        lines.append("".join(f" {name:<15}" for name in names).rstrip())
+    for t, v, i in zip(time, output, current):
+        fields = (t, v, i) if single_scale else (t, v, t, i)
+        lines.append("".join(f"{field: .8e} " for field in fields))
+    if rows is not None:
+        lines = lines[:rows]
+    path.write_text("\n".join(lines) + "\n")
+    return measure_eye(time, output, current, BIT, 100, pattern_bits=127)
+
+
+def run_post(directory):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if directory is not None:
+        env["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, "benches/chip_post.py"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+@pytest.mark.parametrize("single_scale,header", [(True, True), (False, False), (False, True)])
+def test_post_prints_eye(tmp_path, single_scale, header):
+    eye = write_eye_dat(tmp_path / "eye.dat", single_scale, header)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["eye_mv", "eye_phase_ns"]
+    assert printed["eye_mv"] == pytest.approx(eye.opening * 1e3, abs=1e-3)
+    assert printed["eye_mv"] == pytest.approx(578, abs=2)
+    assert printed["eye_phase_ns"] == pytest.approx(10.3, abs=1e-3)
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+
+
+def test_post_missing_file_fails(tmp_path):
+    assert_fails(run_post(tmp_path), "missing")
+
+
+def test_post_without_signoff_dir_fails():
+    assert_fails(run_post(None), "SIGNOFF_DIR")
+
+
+def test_post_short_record_fails(tmp_path):
+    write_eye_dat(tmp_path / "eye.dat", rows=8000)
+    assert_fails(run_post(tmp_path), "record ends")
+
+
+def test_post_header_only_fails(tmp_path):
+    write_eye_dat(tmp_path / "eye.dat", rows=1)
+    assert_fails(run_post(tmp_path), "0 data rows")
+
+
+@pytest.mark.parametrize("damage,message", [
+    (lambda lines: lines.insert(4000, "Error: simulation interrupted"), "not a number"),
+    (lambda lines: lines.__setitem__(4000, lines[4000].replace("e-", "e-x", 1)), "not a number"),
+    (lambda lines: lines.__setitem__(4000, lines[4000] + " 1.0"), "columns"),
+    (lambda lines: lines.__setitem__(4000, " nan nan nan"), "NaN"),
+    (lambda lines: lines.__setitem__(0, " index v i"), "header"),
+])
+def test_post_garbled_file_fails(tmp_path, damage, message):
+    path = tmp_path / "eye.dat"
+    write_eye_dat(path)
+    lines = path.read_text().splitlines()
+    damage(lines)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(tmp_path), message)
+
+
+def test_post_disagreeing_time_columns_fail(tmp_path):
+    path = tmp_path / "eye.dat"
+    write_eye_dat(path, single_scale=False, header=False)
+    lines = path.read_text().splitlines()
+    fields = lines[3000].split()
+    fields[2] = f"{float(fields[2]) + 1e-9:.8e}"
+    lines[3000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(tmp_path), "time column")
+
+
+def test_post_dark_record_fails(tmp_path):
+    path = tmp_path / "eye.dat"
+    time = grid(step=50e-12)
+    path.write_text("".join(f" {t:.8e} {0.1: .8e} {0.0: .8e}\n" for t in time))
+    assert_fails(run_post(tmp_path), "never positive")

@@ -1,0 +1,41 @@
+# Design notes
+
+Failures met while bringing up the first transistor-level chain, with their cause and fix.
+Figures are from `signoff sim signoff/kakrel.toml BENCH --corner CORNER` on the schematic netlists.
+
+## Transimpedance at ff_hot was 14.8 kOhm
+
+The first post-amplifier ran its pairs at gm/Id near 13.7 with gm Rs/2 near 1.2 (12 um and 18 um pairs).
+Each stage gave only 2.4 at tt and 2.0 at ff_hot, because the body effect of the moving source node adds gmb to the
+degeneration term, and at 105 C with fast devices gm/Id drops further. The chain reached 23.8 kOhm at tt and 14.8 kOhm
+at ff_hot against the 20 kOhm limit.
+
+We widened the pairs to 20 um and 30 um (gm/Id near 15) and cut the source resistors to 1 kOhm and 667 Ohm.
+Current and load drops are unchanged, so headroom at ss_cold with 20 uA of light still holds every tail above 0.24 V.
+The chain is now about 41 kOhm at tt and 27 kOhm at ff_hot, and the ss_hot bandwidth fell from 244 MHz to about 200 MHz.
+
+## Bias flicker noise reached the output
+
+The first noise run at ss_hot gave 73 nA, with the bench-current diode and its mirror (xmb0, xmb1, W/L 4/0.5)
+contributing 34 nA and 32 nA, mostly flicker. Their noise moves vbp, vsink and vcg, which feed both arms.
+The two arms would cancel it, but the replica output reaches postamp1 through its 2 MHz low-pass, so the
+cancellation stops above 2 MHz.
+
+We put RC filters between the references and the mirror gates (vbp, vsink, vcg) and gave the NMOS reference
+and the post-amplifier tails four times the gate area at the same W/L (L = 1 um). Noise at ss_hot is now about 59 nA.
+
+## Bias settled too slowly after power-up
+
+With a 50 kOhm vbp filter, the transient offset bench read 665 mV before trim and -300 mV after trim at tt,
+although the operating-point search gave a few millivolts. The DAC units and the PMOS mirrors put about
+4.7 pF of gate on vbp, so the filter time constant was about 330 ns instead of the 90 ns intended, and vcg and the
+replica low-pass were still moving when the search ran.
+
+The vbp filter is now 10 kOhm with no capacitor of its own, vcg's 5 kOhm, and vsink's 20 kOhm. Everything settles
+within about 1.1 us of the supply ramp, so rst_n must stay low for at least 1 us after vdd and ibias are up.
+The testbenches release it at 1.2 us.
+
+## Zero-ohm alias in the bias cell
+
+A 0 Ohm resistor joined the ibias and vbn ports of the bias cell. ngspice replaced it by 1e-12 Ohm and the
+operating point failed with a singular matrix at vbn. The tail bias is now taken from the ibias net directly.
