@@ -60,6 +60,7 @@ block is drawn yet, so no figure is from an extracted layout, and none is from t
 | comparator output for -1 mV about its threshold | at most 0 | 0 | decision | tt | 0 | 0 | met on the schematic |
 | decisions lost during the reset phase | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | comparator clock to a resolved 1 mV decision, within the 10 ns evaluate phase | at most 8 | 4.7 | ns | ss_hot | 2.1 | 4.7 | met on the schematic |
+| differential output offset after trim, magnitude, at ss_cold | at most 20 | 11.179 | mV | ss_cold sample 16 | 0.50966 | 11.179 | met on the schematic |
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
@@ -102,8 +103,10 @@ make chip     # build the logic library, then the chip testbench at tt (calibrat
 make check    # pytest, then signoff run signoff/kakrel.toml
 ```
 
-`.ci/run` installs what it needs and runs `make check`. A whole CI run took CI_TIME on 8 cores.
-The slowest single simulation is the chip testbench at ss_hot, which took about 90 s of one core.
+`.ci/run` installs what it needs and runs `make check`. One whole run of it on a clean clone with an empty HOME
+took 5 min 9 s on 8 cores, of which the spec check of `signoff run` took 284 s. The longest single simulation is the chip
+testbench at ss_hot, which took 42 s of one core when run alone
+(`signoff sim signoff/kakrel.toml chip --corner ss_hot`).
 
 ## Ports
 
