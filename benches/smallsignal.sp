@@ -50,12 +50,7 @@ let high = 0
 let code = 0
 let bit = 5
 let trial = 0
-let level5 = 0
-let level4 = 0
-let level3 = 0
-let level2 = 0
-let level1 = 0
-let level0 = 0
+let level = 0
 let offset_before = 0
 let offset_after = 0
 let zt_low = 0
@@ -71,36 +66,20 @@ let offset_before = v(outp) - v(outn)
 alter vt5 dc = 0
 while bit >= 0
   let trial = code + 2^bit
-  let level5 = high * (floor(trial/32) % 2)
-  let level4 = high * (floor(trial/16) % 2)
-  let level3 = high * (floor(trial/8) % 2)
-  let level2 = high * (floor(trial/4) % 2)
-  let level1 = high * (floor(trial/2) % 2)
-  let level0 = high * (trial % 2)
-  alter vt5 dc = level5
-  alter vt4 dc = level4
-  alter vt3 dc = level3
-  alter vt2 dc = level2
-  alter vt1 dc = level1
-  alter vt0 dc = level0
+  foreach k 5 4 3 2 1 0
+    let level = high * (floor(trial / 2^$k) % 2)
+    alter vt$k dc = level
+  end
   op
   if v(outp) - v(outn) > 0
     let code = trial
   end
   let bit = bit - 1
 end
-let level5 = high * (floor(code/32) % 2)
-let level4 = high * (floor(code/16) % 2)
-let level3 = high * (floor(code/8) % 2)
-let level2 = high * (floor(code/4) % 2)
-let level1 = high * (floor(code/2) % 2)
-let level0 = high * (code % 2)
-alter vt5 dc = level5
-alter vt4 dc = level4
-alter vt3 dc = level3
-alter vt2 dc = level2
-alter vt1 dc = level1
-alter vt0 dc = level0
+foreach k 5 4 3 2 1 0
+  let level = high * (floor(code / 2^$k) % 2)
+  alter vt$k dc = level
+end
 alter vsearch dc = 0
 op
 let offset_after = v(outp) - v(outn)

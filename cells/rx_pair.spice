@@ -2,7 +2,7 @@
 .subckt rx_pair vdd vss pd vinr vcg vsink vfs vfr_lp
 
 * signal arm
-* 20 um at 100 uA gives gm + gmb near 2 mS, so pd sees about 0.5 kOhm
+* 20 um at 100 uA gives gm + gmb near 1.9 mS, and with the load working against rds pd sees about 0.65 kOhm
 xmcs vfs vcg pd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 * 4.5 kOhm load sets about 0.46 V of drop at 102 uA
 xrls vdd vfs vss sky130_fd_pr__res_high_po w=1.41 l=18.3

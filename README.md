@@ -1,7 +1,7 @@
 # Kakrel
 
 Kakrel is a photocurrent receiver front end for a SKY130 optical-link chip. A common-gate NMOS takes the
-photodiode current at its source, so the 300 fF of the diode sees about 0.5 kOhm and its pole sits near 1 GHz.
+photodiode current at its source, so the 300 fF of the diode sees about 0.6 kOhm and its pole sits near 540 MHz.
 A res_high_po load turns the current into a voltage, a matched replica arm gives the reference side, and a
 two-stage degenerated post-amplifier brings the differential transimpedance to about 41 kOhm at tt. At power-up a
 successive-approximation search in SystemVerilog steers a 6-bit current DAC into the input until a StrongARM

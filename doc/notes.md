@@ -39,3 +39,17 @@ The testbenches release it at 1.2 us.
 
 A 0 Ohm resistor joined the ibias and vbn ports of the bias cell. ngspice replaced it by 1e-12 Ohm and the
 operating point failed with a singular matrix at vbn. The tail bias is now taken from the ibias net directly.
+
+## Comparator held its last decision
+
+With the NAND SR latch driven straight from the StrongARM output nodes, the latch loaded sb and rb differently
+according to the bit it held. The comparator bench found about 19 mV of hysteresis, so with +-1 mV alternating at
+its input it gave the same answer every cycle. Each output node now drives an identical minimum inverter, and the
+inverters drive the latch. The hysteresis is now below the 10 uV step of the threshold search.
+
+## Comparator offset above budget
+
+With a 4/0.15 um tail the 16-sample offset sigma at tt was 4.05 mV against the 2.5 mV budget, because the latch
+pair's mismatch was divided by little pair gain. A weak 0.5/1 um tail makes the input pair integrate longer before
+the latch fires, and with 16/0.7 um input devices the sigma is 1.75 mV (comparator_offset row). The decision
+still resolves within 4.7 ns at ss_hot.
