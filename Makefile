@@ -1,10 +1,11 @@
 # Kakrel build and checks
 
 include mk/logic.mk
+include mk/layout.mk
 
 SIGNOFF_CONFIG := signoff/kakrel.toml
 
-.PHONY: all stimulus test signoff check chip plots clean
+.PHONY: all stimulus test signoff check chip plots crossings clean
 
 all: logic stimulus
 
@@ -25,6 +26,10 @@ chip: all
 
 clean:
 	rm -rf build spec
+
+# each block's shortest testbench at the crossings of the ranges, outside CI
+crossings: all
+	python3 crossings/run.py
 
 # datasheet plots from the last sign-off run
 plots:

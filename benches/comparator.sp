@@ -24,11 +24,11 @@ Vtrial trial 0 0
 Vcenter center 0 0
 Bd vd 0 V = v(mode) > 0.5 ? (time < 17n ? v(pre) : v(trial)) : v(seq) + v(center)
 
-* postamp2 output, 2.8 kOhm and 100 fF per side
+* postamp2 output, 1.87 kOhm and 100 fF per side
 Bp srcp 0 V = v(cm) + 0.5*v(vd)
 Bn srcn 0 V = v(cm) - 0.5*v(vd)
-Rp srcp nodep 2.8k
-Rn srcn noden 2.8k
+Rp srcp nodep 1.87k
+Rn srcn noden 1.87k
 Cp nodep 0 100f
 Cn noden 0 100f
 

@@ -5,7 +5,8 @@ import re
 import sys
 from collections import defaultdict
 
-PART_SUFFIXES = (".1overf", ".id", "_thermal", ".rd", ".rs", ".rg", ".igs", ".igd", ".igb", ".ibs", ".ibd")
+PART_SUFFIXES = (".1overf", ".id", "_thermal", "_1overf", ".rd", ".rs", ".rg", ".igs", ".igd", ".igb", ".ibs", ".ibd",
+                 ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb")
 VCG_STACK = ("xbias.xmp2", "xbias.xmcg", "xbias.xrsr2", "xbias.xrcg")
 
 

@@ -1,25 +1,39 @@
 Kakrel offset: power-up, reset and calibration
 .include $ROOT/benches/powerup.inc
 
-* code 100000 at the end of the settle wait, and 100 ns after cal_done
+* code 100000 at the end of the settle wait, and after the replica low-pass has settled on the final code
 .csparam before_at={release+34*period}
-.csparam after_at={release+72*period}
+.csparam after_at={release+90*period}
 .csparam half_supply={vdd/2}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cal_done)
-tran 0.1n 2.7u
+save v(outp) v(outn) v(cal_done) v(xchip.search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+tran 0.1n 3.05u
 let vdiff = v(outp) - v(outn)
 meas tran before_v find vdiff at=$&before_at
 meas tran after_v find vdiff at=$&after_at
+meas tran search_off when v(xchip.search)=$&half_supply fall=1
 meas tran done_at when v(cal_done)=$&half_supply rise=1
-if done_at > after_at - 100n
-  echo "cal_done came too late for the offset reading"
+
+* The replica low-pass needs about 500 ns to settle once the half-step cell is off.
+if search_off > after_at - 500n
+  echo "Error: the search ended too late for the offset reading"
   quit 1
 end
+if done_at > after_at
+  echo "Error: cal_done rose after the offset reading"
+  quit 1
+end
+
+let trim_code = 0
+foreach bit 5 4 3 2 1 0
+  meas tran level_$bit find v(t$bit) at=$&after_at
+  let trim_code = trim_code + 2^$bit * (level_$bit gt half_supply)
+end
+let code_margin = min(trim_code, 63 - trim_code)
 let offset_before_mv = 1000 * abs(before_v)
 let offset_after_mv = 1000 * abs(after_v)
-print offset_before_mv offset_after_mv
+print offset_before_mv offset_after_mv trim_code code_margin
 .endc
 .end

@@ -17,7 +17,7 @@ xrbp vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=10.02
 * degenerated reference for the input sinks
 xmp1 vskr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=6 nf=50 ad=3.625 as=3.77 pd=54.5 ps=56.7
 * quarter of a sink with 4x its 2.5 kOhm, so both carry 0.2 V
-xmsr vskr vskr srr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsr vskr vskr srr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrsr srr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrsk vskr vsink vss sky130_fd_pr__res_high_po w=0.35 l=20.8
 xcsk vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -26,8 +26,9 @@ xcsk vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmp2 vcgr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=6 nf=50 ad=3.625 as=3.77 pd=54.5 ps=56.7
 * a fifth of the input device at a fifth of its current
 xmcg vcgr vcgr vsr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 17.5 kOhm puts the replica source, and so pd, near 0.35 V
-xrsr2 vsr vss vss sky130_fd_pr__res_high_po w=1.41 l=74.7
+* 21.6 kOhm puts the replica source, and so pd, near 0.43 V, which leaves the input sinks
+* at least 50 mV above Vdsat when hot with passives low
+xrsr2 vsr vss vss sky130_fd_pr__res_high_po w=1.41 l=92
 * 5 kOhm and about 5 pF, so vcg noise does not reach the diode capacitance
 xrcg vcgr vcg vss sky130_fd_pr__res_high_po w=0.35 l=4.63
 xccg vcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -12,10 +12,4 @@ xt2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=55.48
 * 4.2 kOhm loads, 0.5 V of drop sets postamp2's input common mode
 xrl1 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=17.02
 xrl2 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=17.02
-
-* estimated wire loads
-cw1 outp vss 10f
-cw2 outn vss 10f
-cw3 sp vss 5f
-cw4 sn vss 5f
 .ends

@@ -6,15 +6,15 @@
 xmcs vfs vcg pd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 * 4.5 kOhm load sets about 0.46 V of drop at 102 uA
 xrls vdd vfs vss sky130_fd_pr__res_high_po w=1.41 l=18.3
-* sink of 80 uA, 4x the bias reference, wide for 0.15 V of Vds
-xmsks pd vsink sks vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+* sink of 80 uA, 4x the bias reference; W/L of 64 keeps Vdsat near 0.12 V under the 0.22 V of Vds
+xmsks pd vsink sks vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
 * 2.5 kOhm degeneration, 0.2 V, keeps the sink noise near 4kT/R
 xrdgs sks vss vss sky130_fd_pr__res_high_po w=1.41 l=9.64
 
 * replica arm
 xmcr vfr vcg vinr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 xrlr vdd vfr vss sky130_fd_pr__res_high_po w=1.41 l=18.3
-xmskr vinr vsink skr vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+xmskr vinr vsink skr vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
 xrdgr skr vss vss sky130_fd_pr__res_high_po w=1.41 l=9.64
 * dummy shunt against the bench 10 kOhm
 xrdum vinr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
@@ -22,10 +22,4 @@ xrdum vinr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 * replica low-pass, about 2 MHz, so the replica adds little noise
 xrf vfr vfr_lp vss sky130_fd_pr__res_high_po w=0.35 l=52.9
 xcf vfr_lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads
-cw1 pd vss 20f
-cw2 vinr vss 20f
-cw3 vfs vss 10f
-cw4 vfr vss 10f
 .ends

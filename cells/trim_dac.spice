@@ -3,9 +3,11 @@
 
 * binary bits, units of 0.5/6 um at 0.4 uA
 * a low switch gate (sKb) steers the bit into vins, the other switch dumps it
+* The switches run near |Vth| of 1 V when cold, so bit 5 and the pedestal get 4x width
+* to keep 0.15 V more across their units.
 xu5 n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=6 nf=32 ad=2.32 as=2.4 pd=35.28 ps=36.4
-xon5 n5 s5b vins vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff5 n5 s5 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon5 n5 s5b vins vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+xoff5 n5 s5 vss vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 xu4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=16 ad=1.16 as=1.24 pd=17.64 ps=18.76
 xon4 n4 s4b vins vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff4 n4 s4 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,7 +34,7 @@ xoffh nh hs vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xup np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=6 nf=31 ad=2.32 as=2.32 pd=34.2 ps=34.2
 xuph np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * always-on switch matches the steered units' drain voltage
-xonp np vss vinr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonp np vss vinr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 
 * estimated wire loads
 cw1 vins vss 15f

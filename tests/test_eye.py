@@ -76,6 +76,71 @@ def expected_opening(bit_ends, bits=PATTERN, last=100):
     return ends[labels].min() - ends[~labels].max()
 
 
+# Output held at one level per bit
+
+DELAY = 3.02e-9
+SETTLE = 0.1e-9
+
+# the eye covers bits 27 to 126, so bit 26 must not count and bits 27 and 126 must
+WORST_ONE_FIRST = {26: 0.55, 27: 0.35, 126: 0.12}
+WORST_ZERO_FIRST = {26: 0.55, 28: 0.12, 125: 0.35}
+MARKED_OPENING = 0.23
+# first sample on the flat part of every bit
+MARKED_PHASE = 3.15e-9
+
+
+def light_corners(rise=0.5e-9, fall=0.5e-9, shifts=None, bits=PATTERN):
+    """Corners of a light pattern with edges centred on the bit boundaries.
+
+    `shifts` moves the edge at a given boundary (0 is the start of the first bit).
+    """
+    shifts = shifts or {}
+    levels = np.r_[0, bits, 0]
+    times, values = [0.0], [0.0]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = START + (index - 1) * BIT + shifts.get(index - 1, 0.0)
+            edge = rise if levels[index] else fall
+            times += [boundary - edge / 2, boundary + edge / 2]
+            values += [levels[index - 1] * LIT, levels[index] * LIT]
+    times.append(START + 140 * BIT)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def marked_corners(marks, delay=DELAY):
+    levels = np.where(PATTERN == 1, HIGH, 0.0)
+    for index, level in marks.items():
+        levels[index] = level
+    times, values = [0.0], [0.0]
+    for index, level in enumerate(np.r_[levels, 0.0]):
+        begin = START + delay + index * BIT
+        times += [begin, begin + SETTLE]
+        values += [values[-1], level]
+    times.append(START + 140 * BIT)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def marked_record(marks=WORST_ONE_FIRST, delay=DELAY, **light_options):
+    """Time, output and light current, sampled at every corner of either waveform."""
+    output_times, output_values = marked_corners(marks, delay)
+    light_times, light_values = light_corners(**light_options)
+    time = np.union1d(output_times, light_times)
+    return (time, np.interp(time, output_times, output_values),
+            np.interp(time, light_times, light_values))
+
+
+def cut(time, values, end):
+    """Record up to `end`, with a sample at `end` itself."""
+    kept = time < end
+    return np.r_[time[kept], end], np.r_[values[kept], np.interp(end, time, values)]
+
+
+def measure_marked(time, output, current, **options):
+    return measure_eye(time, output, current, BIT, 100, pattern_bits=127, **options)
+
+
 # Measurement
 
 def test_first_order_opening_and_phase():
@@ -162,6 +227,80 @@ def test_best_of_two_phases_wins_in_either_order(wide_first):
     assert window < eye.phase < window + BIT / 2
 
 
+@pytest.mark.parametrize("marks", [WORST_ONE_FIRST, WORST_ZERO_FIRST])
+def test_window_is_the_last_hundred_bits(marks):
+    eye = measure_marked(*marked_record(marks))
+    assert eye.opening == pytest.approx(MARKED_OPENING, abs=1e-12)
+    assert eye.phase == pytest.approx(MARKED_PHASE, abs=1e-13)
+
+
+def test_pattern_run_to_the_end_of_the_record():
+    # light cut after bit 126 and output long enough for one more bit
+    time, output, current = marked_record()
+    current_time, current = cut(time, current, START + 127.2 * BIT)
+    time, output = cut(time, output, START + 131.5 * BIT)
+    eye = measure_eye(time, output, current, BIT, 100, current_time=current_time)
+    assert eye.opening == pytest.approx(MARKED_OPENING, abs=1e-12)
+
+
+def test_pattern_cut_by_the_output_record():
+    # the output ends three bits after bit 126 starts, so bit 126 is the last
+    current_time, output, current = marked_record()
+    time, output = cut(current_time, output, START + 129.5 * BIT)
+    eye = measure_eye(time, output, current, BIT, 100, current_time=current_time)
+    assert eye.opening == pytest.approx(MARKED_OPENING, abs=1e-12)
+
+
+def test_grid_is_fitted_to_every_crossing():
+    # first edge late and last edge early by the same amount
+    shifts = {0: 0.6e-9, 126: -0.6e-9}
+    eye = measure_marked(*marked_record(shifts=shifts))
+    assert eye == pytest.approx((MARKED_OPENING, MARKED_PHASE), abs=1e-12)
+
+
+def test_bits_start_at_half_the_peak():
+    # slow rise and fast fall move every crossing but the half-level one
+    eye = measure_marked(*marked_record(rise=3e-9, fall=0.2e-9))
+    assert eye == pytest.approx((MARKED_OPENING, MARKED_PHASE), abs=1e-12)
+
+
+def test_coarse_light_record_is_interpolated():
+    time, output, current = marked_record()
+    current_time = START - 2 * BIT + 0.13e-9 + np.arange(0, 138 * BIT, 0.4e-9)
+    eye = measure_marked(time, output, np.interp(current_time, time, current),
+                         current_time=current_time)
+    assert eye == pytest.approx((MARKED_OPENING, MARKED_PHASE), abs=1e-12)
+
+
+def test_phase_sweep_steps_by_fifty_picoseconds():
+    eye = measure_marked(*marked_record(delay=DELAY + 0.05e-9))
+    assert eye.phase == pytest.approx(MARKED_PHASE + 0.05e-9, abs=1e-13)
+
+
+def test_phase_can_reach_the_end_of_the_sweep():
+    time = grid()
+    output, ends = first_order(time, 16e-9, 2e-9)
+    eye = measure_eye(time, output, light(time), BIT, 100, pattern_bits=127)
+    assert eye.phase == pytest.approx(3 * BIT, abs=1e-12)
+    assert eye.opening == pytest.approx(expected_opening(ends), abs=1e-4)
+
+
+def test_phase_sweep_starts_at_the_bit_start():
+    # an output that leads the light can only be sampled from the bit start
+    eye = measure_marked(*marked_record(delay=-3e-9))
+    assert eye == pytest.approx((MARKED_OPENING, 0.0), abs=1e-12)
+
+
+def test_edge_a_quarter_bit_off_is_accepted():
+    eye = measure_marked(*marked_record(shifts={61: 1.9e-9}))
+    assert eye.opening == pytest.approx(MARKED_OPENING, abs=1e-12)
+
+
+def test_edge_more_than_a_quarter_bit_off_raises():
+    with pytest.raises(EyeError, match="bit grid"):
+        measure_marked(*marked_record(shifts={61: 2.1e-9}))
+
+
 # Bad input
 
 def good_record():
@@ -231,10 +370,58 @@ def test_no_zeros_in_last_bits_raises():
         measure_eye(time, output, light(time, bits=bits), BIT, 100, pattern_bits=127)
 
 
+def test_steady_light_raises():
+    time, output, _ = good_record()
+    with pytest.raises(EyeError, match="no transitions"):
+        measure_eye(time, output, np.full_like(time, LIT), BIT)
+
+
 def test_wrong_bit_period_raises():
     time, output, current = good_record()
     with pytest.raises(EyeError, match="bit grid"):
         measure_eye(time, output, current, 8.7e-9)
+
+
+def test_output_starting_after_the_window_raises():
+    time, output, current = marked_record()
+    late = time > START + 30 * BIT
+    with pytest.raises(EyeError, match="output record"):
+        measure_eye(time[late], output[late], current, BIT, 100,
+                    current_time=time, pattern_bits=127)
+
+
+def test_light_cut_before_the_last_bit_centre_raises():
+    time, output, current = marked_record()
+    current_time, current = cut(time, current, START + 126.4 * BIT)
+    with pytest.raises(EyeError, match="record ends"):
+        measure_eye(time, output, current, BIT, 100, current_time=current_time, pattern_bits=127)
+
+
+def test_dimmed_bit_centre_raises():
+    time, output, current = marked_record()
+    centre = START + 27.5 * BIT
+    dip_time = np.union1d(time, centre + np.array([-0.1e-9, 0.0, 0.1e-9]))
+    dip = np.interp(dip_time, time, current)
+    dip[dip_time == centre] = 0.6 * LIT
+    with pytest.raises(EyeError, match="input edge"):
+        measure_marked(dip_time, np.interp(dip_time, time, output), dip)
+
+
+def test_frozen_time_raises():
+    time, output, current = marked_record()
+    with pytest.raises(EyeError, match="does not advance"):
+        measure_marked(np.full_like(time, START), output, current)
+    with pytest.raises(EyeError, match="does not advance"):
+        measure_marked(time, output, current, current_time=np.full_like(time, START))
+
+
+@pytest.mark.parametrize("period,bits,message", [
+    (0.0, 100, "positive"), (-BIT, 100, "positive"), (BIT, 0, "at least one bit"),
+])
+def test_bad_settings_raise(period, bits, message):
+    time, output, current = marked_record()
+    with pytest.raises(EyeError, match=message):
+        measure_eye(time, output, current, period, bits)
 
 
 # Light source
@@ -321,6 +508,18 @@ def test_post_prints_eye(tmp_path, single_scale, header):
     assert printed["eye_phase_ns"] == pytest.approx(10.3, abs=1e-3)
 
 
+@pytest.mark.parametrize("marks", [WORST_ONE_FIRST, WORST_ZERO_FIRST])
+@pytest.mark.parametrize("single_scale", [True, False])
+def test_post_measures_the_last_hundred_bits(tmp_path, marks, single_scale):
+    time, output, current = marked_record(marks)
+    rows = zip(time, output, current) if single_scale else zip(time, output, time, current)
+    (tmp_path / "eye.dat").write_text(
+        "".join("".join(f" {field:.8e}" for field in row) + "\n" for row in rows))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "eye_mv = 230.000\neye_phase_ns = 3.150\n"
+
+
 def assert_fails(result, message):
     assert result.returncode != 0
     assert result.stdout == ""
@@ -341,16 +540,20 @@ def test_post_short_record_fails(tmp_path):
     assert_fails(run_post(tmp_path), "record ends")
 
 
-def test_post_header_only_fails(tmp_path):
-    write_eye_dat(tmp_path / "eye.dat", rows=1)
-    assert_fails(run_post(tmp_path), "0 data rows")
+@pytest.mark.parametrize("rows,message", [(1, "0 data rows"), (2, "1 data rows")])
+def test_post_header_and_few_rows_fail(tmp_path, rows, message):
+    write_eye_dat(tmp_path / "eye.dat", rows=rows)
+    assert_fails(run_post(tmp_path), message)
 
 
 @pytest.mark.parametrize("damage,message", [
     (lambda lines: lines.insert(4000, "Error: simulation interrupted"), "not a number"),
     (lambda lines: lines.__setitem__(4000, lines[4000].replace("e-", "e-x", 1)), "not a number"),
     (lambda lines: lines.__setitem__(4000, lines[4000] + " 1.0"), "columns"),
-    (lambda lines: lines.__setitem__(4000, " nan nan nan"), "NaN"),
+    (lambda lines: lines.__setitem__(4000, " nan nan nan"), ":4001: NaN or infinite value"),
+    (lambda lines: lines.__setitem__(4000, " 2.0e-07 inf 0.0"), ":4001: NaN or infinite value"),
+    (lambda lines: lines.__setitem__(slice(None), [" ".join(line.split()[:2]) for line in lines]),
+     "2 columns, expected 3 or 4"),
     (lambda lines: lines.__setitem__(0, " index v i"), "header"),
 ])
 def test_post_garbled_file_fails(tmp_path, damage, message):

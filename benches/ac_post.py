@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Least saturation margin (|vds| - vdsat) of the ac testbench, from its 'show' tables in $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+# Instance paths as 'show' prints them, cut to 21 characters, so only the
+# hierarchy above each device is matched. Extracted cells rename their devices.
+SIGNAL_PATH = ("m.xdut.xrx.", "m.xdut.xdac.xu")
+POST_AMPLIFIER = ("m.xdut.xpa1.", "m.xdut.xpa2.")
+
+# The post-amplifier limits softly with 20 uA of steady light, so it is held dark only.
+CONDITIONS = {
+    "dark": ("saturation_dark.txt", SIGNAL_PATH + POST_AMPLIFIER),
+    "lit": ("saturation_lit.txt", SIGNAL_PATH),
+}
+
+# dummies and off devices carry leakage only
+MIN_CURRENT = 1e-6
+
+
+class ShowError(Exception):
+    pass
+
+
+def read_show(text):
+    """Map device name to its parameters from ngspice's 'show m : ...' tables."""
+    devices = {}
+    names = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] == "BSIM4v5:" or line.lstrip().startswith("BSIM"):
+            continue
+        key = fields[0]
+        if key == "device":
+            names = fields[1:]
+            for name in names:
+                if name in devices:
+                    raise ShowError(f"line {number}: device {name} is listed twice")
+                devices[name] = {}
+        elif key == "model":
+            continue
+        else:
+            if names is None:
+                raise ShowError(f"line {number}: '{key}' before any device line")
+            if len(fields) != len(names) + 1:
+                raise ShowError(f"line {number}: {len(fields) - 1} values for {len(names)} devices")
+            for name, field in zip(names, fields[1:]):
+                try:
+                    value = float(field)
+                except ValueError:
+                    raise ShowError(f"line {number}: '{field}' is not a number") from None
+                if not math.isfinite(value):
+                    raise ShowError(f"line {number}: {key} of {name} is {field}")
+                devices[name][key] = value
+    if not devices:
+        raise ShowError("no devices in the table")
+    for name, values in devices.items():
+        missing = {"vds", "vdsat", "id"} - set(values)
+        if missing:
+            raise ShowError(f"{name} lacks {', '.join(sorted(missing))}")
+    return devices
+
+
+def least_margin(devices, prefixes):
+    """(margin in V, device) over the conducting devices under the given paths."""
+    margins = [(abs(values["vds"]) - values["vdsat"], name)
+               for name, values in devices.items()
+               if name.startswith(prefixes) and abs(values["id"]) > MIN_CURRENT]
+    if not margins:
+        raise ShowError(f"no conducting device under {', '.join(prefixes)}")
+    return min(margins)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ShowError("SIGNOFF_DIR is not set")
+
+    results = {}
+    for condition, (file_name, prefixes) in CONDITIONS.items():
+        path = Path(folder) / file_name
+        if not path.is_file():
+            raise ShowError(f"{path} is missing")
+        results[condition] = least_margin(read_show(path.read_text()), prefixes)
+
+    for condition, (margin, device) in results.items():
+        print(f"least saturation margin {condition}: {margin * 1e3:.1f} mV in {device}")
+    for condition, (margin, _) in results.items():
+        print(f"sat_margin_{condition}_mv = {margin * 1e3:.3f}")
+    print(f"sat_margin_mv = {min(margin for margin, _ in results.values()) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ShowError) as error:
+        print(f"ac_post: {error}", file=sys.stderr)
+        sys.exit(1)

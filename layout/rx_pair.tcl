@@ -1,0 +1,313 @@
+# rx_pair layout from the kit's device generators
+
+drc off
+load rx_pair
+units internal
+snap internal
+
+# Drawing helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# via1 on a vertical m1 finger or pad
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+# via1 on a horizontal m1 bar
+proc via1h {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# The generator leaves a snake resistor's ends in li.
+proc contact {x1 y1 x2 y2} {
+    rect mcon [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
+    rect m1 [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
+}
+
+# m2 tracks and m3 risers
+proc track {x1 x2 y} {
+    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+proc riser {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# Kit device centred on (x, y)
+proc device {name x y type args} {
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set b [sky130::getbox]
+    set llx [expr {round(($x - ([lindex $b 2] - [lindex $b 0]) / 2.0) / 0.005) * 0.005}]
+    set lly [expr {round(($y - ([lindex $b 3] - [lindex $b 1]) / 2.0) / 0.005) * 0.005}]
+    move to ${llx}um ${lly}um
+    select clear
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Row centres, bottom to top
+set yD 0.0
+set yS 9.51
+set yC 17.25
+set yL 29.425
+
+# Every row runs dummy, a, b, b, a, dummy, with the signal arm outside.
+proc column {pitch k} { return [expr {($k - 2.5) * $pitch}] }
+
+# Common-gate row
+# Neighbouring guard rings are drawn on top of each other, which sets the
+# 2.1 um and 4.3 um cell pitches.
+set ring {guard 1 viagb 100 viagt 100}
+set names {dcg_l mcs_a mcr_a mcr_b mcs_b dcg_r}
+for {set k 0} {$k < 6} {incr k} {
+    device [lindex $names $k] [column 2.1 $k] $yC sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 {*}$ring
+}
+
+# Sink row
+# Rail contacts are cut back to 90% because full ones land 0.1 um from
+# the neighbour's where the rings overlap (mcon.2).
+set names {dsk_l msks_a mskr_a mskr_b msks_b dsk_r}
+for {set k 0} {$k < 6} {incr k} {
+    device [lindex $names $k] [column 4.3 $k] $yS sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 4 guard 1 viagb 90 viagt 90
+}
+
+# Loads and degeneration
+# Each is two series halves, and the extra contact head puts the drawn
+# loads about 6% and the degeneration about 9% above the schematic.
+device rload 0 $yL sky130_fd_pr__res_high_po_1p41 l 9.15 nx 6 {*}$ring
+device rdegen 0 $yD sky130_fd_pr__res_high_po_1p41 l 4.82 nx 6 {*}$ring
+
+# Dummy shunt and low-pass resistor
+# Snakes avoid the extra heads of series segments. Magic extracts a snake
+# 0.53 um short per bend at 1.41 um wide and 0.91 um at 0.35 um, so the legs
+# are drawn long enough to extract as 42.2 and 52.9 um.
+set xR 18.675
+set yR 15.745
+device rdummy $xR $yR sky130_fd_pr__res_high_po_1p41 l 10.95 nx 4 snake 1 {*}$ring
+set xF 10.065
+set yF 27.775
+device rfilter $xF $yF sky130_fd_pr__res_high_po_0p35 l 11.31 nx 5 snake 1 {*}$ring
+
+set xM 40.295
+set yM 21.2
+device cfilter $xM $yM sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+
+# vss spine and rails
+set xSpine -14.5
+rect m1 $xSpine -5.17 [expr {$xSpine + 1.0}] 36.76
+foreach {y half rail} [list $yD 2.41 5.97 $yL 4.575 5.97] {
+    rect m1 $xSpine [expr {$y - $half - 2.76}] $rail [expr {$y - $half - 2.53}]
+    rect m1 $xSpine [expr {$y + $half + 2.53}] $rail [expr {$y + $half + 2.76}]
+}
+rect m1 $xSpine [expr {$yS - 2.9}] 12.875 [expr {$yS - 2.67}]
+rect m1 $xSpine [expr {$yS + 2.67}] 12.875 [expr {$yS + 2.9}]
+rect m1 $xSpine [expr {$yC - 3.4}] 6.275 [expr {$yC - 3.17}]
+rect m1 $xSpine [expr {$yC + 3.17}] 6.275 [expr {$yC + 3.4}]
+
+# side rings to the sink rails
+rect m1 12.875 [expr {$yS - 2.9}] 15.0 [expr {$yS - 2.67}]
+rect m1 14.6 [expr {$yS - 2.9}] 15.0 [expr {$yR - 7.265}]
+rect m1 9.815 [expr {$yS + 2.67}] 10.315 [expr {$yF - 6.105}]
+
+# MOS dummies tied to vss
+foreach k {0 5} {
+    set x [column 2.1 $k]
+    rect m1 [expr {$x - 0.595}] [expr {$yC - 3.4}] [expr {$x + 0.595}] [expr {$yC + 3.4}]
+    set x [column 4.3 $k]
+    rect m1 [expr {$x - 1.695}] [expr {$yS - 2.9}] [expr {$x + 1.695}] [expr {$yS + 2.9}]
+}
+
+# Common-gate gates
+# At l = 0.15 the generator alternates gate contacts between bottom and
+# top, so both bars are needed.
+set xA [column 2.1 1]
+set xB [column 2.1 4]
+rect m1 [expr {$xA - 0.385}] [expr {$yC - 2.89}] [expr {$xB - 0.095}] [expr {$yC - 2.66}]
+rect m1 [expr {$xA + 0.095}] [expr {$yC + 2.66}] [expr {$xB + 0.385}] [expr {$yC + 2.89}]
+set xVcg -7.5
+foreach k {1 2 3 4} {
+    set x [column 2.1 $k]
+    via1h [expr {$x - 0.24}] [expr {$yC - 2.775}]
+    via1h [expr {$x + 0.24}] [expr {$yC + 2.775}]
+}
+track [expr {$xVcg - 0.2}] [expr {$xB - 0.06}] [expr {$yC - 2.775}]
+track [expr {$xVcg - 0.2}] [expr {$xB + 0.42}] [expr {$yC + 2.775}]
+via2 $xVcg [expr {$yC - 2.775}]
+via2 $xVcg [expr {$yC + 2.775}]
+riser $xVcg [expr {$yC - 2.975}] [expr {$yC + 2.975}]
+
+# Common-gate drains and sources
+track [expr {$xA - 0.2}] [expr {$xB + 0.2}] [expr {$yC + 1.6}]
+track -1.25 1.25 [expr {$yC + 0.55}]
+track -1.73 1.73 [expr {$yC - 0.55}]
+track -3.83 3.83 [expr {$yC - 1.6}]
+foreach k {1 4} {
+    set x [column 2.1 $k]
+    via1 $x [expr {$yC + 1.6}]
+    via1 [expr {$x - 0.48}] [expr {$yC - 1.6}]
+    via1 [expr {$x + 0.48}] [expr {$yC - 1.6}]
+}
+foreach k {2 3} {
+    set x [column 2.1 $k]
+    via1 $x [expr {$yC + 0.55}]
+    via1 [expr {$x - 0.48}] [expr {$yC - 0.55}]
+    via1 [expr {$x + 0.48}] [expr {$yC - 0.55}]
+}
+
+# Sink gates
+set xA [column 4.3 1]
+set xB [column 4.3 4]
+rect m1 [expr {$xA - 1.415}] [expr {$yS - 2.39}] [expr {$xB + 1.415}] [expr {$yS - 2.16}]
+foreach k {1 2 3 4} {
+    via1h [expr {[column 4.3 $k] + 0.395}] [expr {$yS - 2.275}]
+}
+track -14.0 [expr {$xB + 0.575}] [expr {$yS - 2.275}]
+
+# Sink drains and sources
+track -7.44 7.44 [expr {$yS + 1.5}]
+track -3.14 [expr {$xR - 2.835 + 0.2}] [expr {$yS + 0.5}]
+track -3.93 3.93 [expr {$yS - 0.5}]
+track -8.23 8.23 [expr {$yS - 1.5}]
+foreach k {1 2 3 4} {
+    set x [column 4.3 $k]
+    if {$k == 1 || $k == 4} {
+        set drain [expr {$yS + 1.5}]
+        set source [expr {$yS - 1.5}]
+    } else {
+        set drain [expr {$yS + 0.5}]
+        set source [expr {$yS - 0.5}]
+    }
+    foreach dx {-0.79 0.79} { via1 [expr {$x + $dx}] $drain }
+    foreach dx {-1.58 0 1.58} { via1 [expr {$x + $dx}] $source }
+}
+
+# Load wiring
+set top [expr {$yL + 4.52}]
+set bottom [expr {$yL - 4.52}]
+foreach k {0 5} {
+    set x [column 1.89 $k]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yL + 7.2}]
+    rect m1 [expr {$x - 0.655}] [expr {$yL - 7.2}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
+}
+set ms [expr {$yL + 6.2}]
+set mr [expr {$yL + 5.0}]
+track [expr {[column 1.89 1] - 0.2}] [expr {[column 1.89 4] + 0.2}] $ms
+track [expr {[column 1.89 2] - 0.2}] [expr {[column 1.89 3] + 0.2}] $mr
+foreach k {1 4} { via1 [column 1.89 $k] $ms }
+foreach k {2 3} { via1 [column 1.89 $k] $mr }
+
+set yVdd 23.2
+track -7.7 [expr {[column 1.89 2] + 0.2}] $yVdd
+via1 [column 1.89 1] $yVdd
+via1 [column 1.89 2] $yVdd
+
+# vfr
+set x [column 1.89 3]
+via1 $x $yVdd
+via2 $x $yVdd
+riser $x [expr {$yC + 0.35}] [expr {$yVdd + 0.2}]
+via2 $x [expr {$yC + 0.55}]
+track [expr {$x - 0.2}] [expr {$xF - 1.66 + 0.2}] $yVdd
+
+# vfs
+set x [column 1.89 4]
+via1 $x 24.4
+via2 $x 24.4
+riser $x [expr {$yC + 1.4}] 24.6
+via2 $x [expr {$yC + 1.6}]
+
+# Degeneration wiring
+set top [expr {$yD + 2.355}]
+set bottom [expr {$yD - 2.355}]
+foreach k {0 5} {
+    set x [column 1.89 $k]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yD + 5.0}]
+    rect m1 [expr {$x - 0.655}] [expr {$yD - 5.0}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
+}
+foreach k {3 4} {
+    set x [column 1.89 $k]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yD + 5.0}]
+}
+track [expr {[column 1.89 1] - 0.2}] [expr {[column 1.89 4] + 0.2}] [expr {$yD - 4.0}]
+track [expr {[column 1.89 2] - 0.2}] [expr {[column 1.89 3] + 0.2}] [expr {$yD - 2.9}]
+foreach k {1 4} { via1 [column 1.89 $k] [expr {$yD - 4.0}] }
+foreach k {2 3} { via1 [column 1.89 $k] [expr {$yD - 2.9}] }
+
+foreach {k y} [list 1 [expr {$yS - 1.5}] 2 [expr {$yS - 0.5}]] {
+    set x [column 1.89 $k]
+    via1 $x [expr {$yD + 3.4}]
+    via2 $x [expr {$yD + 3.4}]
+    riser $x [expr {$yD + 3.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
+# pd and vinr risers
+riser -0.5 [expr {$yS + 1.3}] [expr {$yC - 1.4}]
+via2 -0.5 [expr {$yS + 1.5}]
+via2 -0.5 [expr {$yC - 1.6}]
+riser 0.5 [expr {$yS + 0.3}] [expr {$yC - 0.35}]
+via2 0.5 [expr {$yS + 0.5}]
+via2 0.5 [expr {$yC - 0.55}]
+
+# Dummy shunt ends
+set yEnd [expr {$yR - 6.815}]
+foreach x [list [expr {$xR - 3.54}] [expr {$xR + 2.13}]] {
+    contact $x $yEnd [expr {$x + 1.41}] [expr {$yEnd + 2.16}]
+}
+via1 [expr {$xR - 2.835}] [expr {$yS + 0.5}]
+rect m1 [expr {$xR + 2.435}] [expr {$yR - 7.4}] [expr {$xR + 3.235}] [expr {$yEnd + 1.0}]
+
+# MIM bottom plate to vss
+set y [expr {$yR + 7.38}]
+via1 21.5 $y
+via2 21.5 $y
+rect m3 21.3 [expr {$y - 0.2}] [expr {$xM - 15.8}] [expr {$y + 0.2}]
+
+# Low-pass resistor ends
+set x [expr {$xF - 1.835}]
+contact $x [expr {$yF - 5.655}] [expr {$x + 0.35}] [expr {$yF - 3.495}]
+via1 [expr {$xF - 1.66}] $yVdd
+set x [expr {$xF + 1.485}]
+contact $x [expr {$yF + 3.495}] [expr {$x + 0.35}] [expr {$yF + 5.655}]
+set x [expr {$xF + 1.66}]
+set y [expr {$yF + 4.575}]
+via1 $x $y
+via2 $x $y
+via3 $x $y
+rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xM - 15.0}] [expr {$y + 0.2}]
+
+# Ports
+pin vss metal1 [expr {$xSpine + 0.5}] 15.0
+pin vdd metal2 -7.5 $yVdd
+pin pd metal3 -0.5 13.3
+pin vinr metal2 [expr {$xR - 4.0}] [expr {$yS + 0.5}]
+pin vcg metal3 $xVcg $yC
+pin vsink metal2 -13.8 [expr {$yS - 2.275}]
+pin vfs metal3 [column 1.89 4] 21.4
+pin vfr_lp metal4 20.0 [expr {$yF + 4.575}]
+
+gds write build/gds/rx_pair.gds
+quit -noprompt

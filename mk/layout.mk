@@ -1,0 +1,17 @@
+# Drawn cells: one Magic script each writes build/gds/CELL.gds
+
+LAYOUT_CELLS := rx_pair postamp1
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+# Magic exits with 0 after a failed command, so the rule removes the old GDS
+# first and checks that the script wrote a new one.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 \
+		|| { tail -n 30 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -n 30 build/gds/$*.log; echo "layout/$*.tcl wrote no $@" >&2; exit 1; }

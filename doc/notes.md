@@ -53,3 +53,39 @@ With a 4/0.15 um tail the 16-sample offset sigma at tt was 4.05 mV against the 2
 pair's mismatch was divided by little pair gain. A weak 0.5/1 um tail makes the input pair integrate longer before
 the latch fires, and with 16/0.7 um input devices the sigma is 1.75 mV (comparator_offset row). The decision
 still resolves within 4.7 ns at ss_hot.
+
+## Input sinks out of saturation when hot
+
+The ac testbench now prints the least |vds| - vdsat over the receiver, trim DAC and post-amplifier devices. On the
+first chain the signal sink xmsks had -7 mV dark and -20 mV with 20 uA of light at ff_hot, and -19 and -31 mV at ss
+devices, 1.89 V, 105 C with passives low (`signoff sim crossings/crossings.toml ac --corner ss_hot_hv_rlow`). pd sat
+at 0.35 V and the degeneration took 0.2 V, which left 0.15 V across a sink whose Vdsat is 0.17 V when hot.
+
+We raised pd to about 0.43 V (the replica stack's resistor from 17.5 to 21.6 kOhm) and doubled both sinks to
+W/L = 32/0.5, with their bias reference scaled to match. The least margin is now 72 mV at ff_hot and 67 mV at the
+worst crossing, and the saturation_margin row holds it to 50 mV at every corner.
+
+## Trim DAC units squeezed by their switches
+
+The higher pd cost the DAC units as much headroom as it gave the sinks. At sf, 1.71 V, -40 C the pedestal unit
+kept only 45 mV above Vdsat. The minimum PMOS switches run near |Vth| of 1 V when cold with narrow fingers, so with
+their gate at ground they work as cascodes and drop about 1 V. Bit 5's switches and the pedestal switch are now
+4x wider (1.68/0.15 um), which returns about 0.15 V to those units. Their gates add a few fF to s5, s5b and the
+pedestal, well inside what the bit 5 driver was sized for.
+
+## Post-amplifier load drawn in two halves reads 8% high
+
+postamp1's loads are drawn as two series halves of l = 8.51 um so that they can be interleaved D A B B A D.
+Magic extracts each half as the fixed-width res_high_po_1p41 device, whose model adds its contact resistance at
+both ends. The pair of halves reads about 4.43 kOhm against 4.11 kOhm for the schematic's single 17.02 um body.
+LVS still matches, because series pieces are merged before sizes are compared. The drawn stage has about 5% more
+gain, a 34 mV lower output common mode and a pole about 6% lower than the schematic (`signoff run
+signoff/postamp1.toml`, postamp1 bench). We kept the interleaved halves for matching and simulate the extracted
+netlist everywhere.
+
+## Magic script scale and via enclosures
+
+While drawing postamp1, a restored box read internal units (0.005 um) as lambda, so every device landed 0.265 um
+off. Positions are now given in um and the scale is read from a 1 um box. Bare 0.26 um vias on 0.23 um stripes gave
+via.5a and via2.5 errors, and the generator's gate pads at l = 0.15 fail the metal1 minimum area. Every via now gets
+its own landing pads, and the gate pads are joined by a metal1 bar.
