@@ -4,10 +4,11 @@ include mk/logic.mk
 include mk/layout.mk
 
 SIGNOFF_CONFIG := signoff/kakrel.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all stimulus test signoff check chip plots crossings clean
 
-all: logic stimulus
+all: logic layout stimulus
 
 # The PRBS7 light source is generated and committed, so only its freshness is checked.
 stimulus:
@@ -16,8 +17,11 @@ stimulus:
 test: all
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# every configuration, so that one verdict does not hide another
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 
@@ -31,6 +35,6 @@ clean:
 crossings: all
 	python3 crossings/run.py
 
-# datasheet plots from the last sign-off run
-plots:
+# datasheet plots from the last sign-off run, and the drawn cells
+plots: layout-plots
 	python3 doc/plots.py

@@ -28,13 +28,20 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# horizontal metal2 track and vertical metal3 spine
-proc track {y x1 x2} {
+# horizontal metal2 track, with a via1 on each stripe listed
+proc track {y x1 x2 {stripes {}}} {
     rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
+    foreach x $stripes {
+        via1 $x $y
+    }
 }
 
-proc spine {x y1 y2} {
+# vertical metal3 spine, with a via2 at each tap
+proc spine {x y1 y2 {taps {}}} {
     rect metal3 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
+    foreach y $taps {
+        via2 $x $y
+    }
 }
 
 proc pin {name layer x y} {
@@ -61,150 +68,130 @@ proc place {name x y angle device args} {
 load postamp1
 drc off
 
-# tails, xt1 and xt2 as T1 T2 T2 T1
-# Each half is 4 fingers of 6 um. The guard rings share their sides, and
-# the outer stripes of every half are sources.
-set tails {t1a -9.45 t2a -3.15 t2b 3.15 t1b 9.45}
-foreach {name x} $tails {
-    place $name $x 0 0 sky130_fd_pr__nfet_01v8 w 6 l 1 nf 4 guard 1 viagl 100 viagr 100
-}
-track -2.0 -12.6 12.6
-foreach {name x} $tails {
-    foreach dx {-2.58 0 2.58} {
-        via1 [expr {$x + $dx}] -2.0
-    }
-}
-foreach x {-12.6 -6.3 0 6.3 12.6} {
-    via1 $x -2.0
-}
-track 0.0 -10.74 10.74
-foreach x {-10.74 -8.16 8.16 10.74} {
-    via1 $x 0.0
-}
-track 2.0 -4.44 4.75
-foreach x {-4.44 -1.86 1.86 4.44} {
-    via1 $x 2.0
+# spine positions
+set out_x 1.89
+set source_x 3.29
+set in_x 4.2
+set ground_x 7.3
+
+# tails, xt1 (T1) and xt2 (T2) as T1 T2 over T2 T1
+# Every half is 6 fingers of 6 um with sources on the outer stripes.
+foreach {name x y} {t1a -4.44 7.57 t2a 4.44 7.57 t2b -4.44 0.0 t1b 4.44 0.0} {
+    place $name $x $y 0 sky130_fd_pr__nfet_01v8 w 6 l 1 nf 6 guard 1 viagl 100 viagr 100
 }
 
-# tail gates
-track 4.3 -9.45 9.45
-foreach {name x} $tails {
-    rect metal1 [expr {$x - 2.415}] 3.16 [expr {$x + 2.415}] 3.39
-    rect metal1 [expr {$x - 0.1}] 3.16 [expr {$x + 0.1}] 4.43
-    via1 $x 4.3
+# The ring sides of the two rows stop 0.05 um apart, so they are joined.
+foreach x {-8.88 0 8.88} {
+    rect metal1 [expr {$x - 0.115}] 3.5 [expr {$x + 0.115}] 4.1
 }
+
+# tail sources and drains
+set tail_sources {-8.31 -5.73 -3.15 -0.57 0.57 3.15 5.73 8.31}
+set tail_rings {-8.88 0 8.88}
+foreach y {-1.8 9.37} {
+    track $y -8.88 8.88 [concat $tail_sources $tail_rings]
+}
+track 6.57 -7.02 -1.86 {-7.02 -4.44 -1.86}
+track 6.57 1.86 7.02 {1.86 4.44 7.02}
+track 0.0 -7.02 $source_x {-7.02 -4.44 -1.86}
+track 1.8 -$source_x 7.02 {1.86 4.44 7.02}
+
+# tail gates, the pads of both rows joined across the shared ring side
+foreach x {-4.44 4.44} {
+    rect metal1 [expr {$x - 3.705}] 3.16 [expr {$x + 3.705}] 3.39
+    rect metal1 [expr {$x - 3.705}] 4.18 [expr {$x + 3.705}] 4.41
+    rect metal1 [expr {$x - 0.15}] 3.16 [expr {$x + 0.15}] 4.41
+}
+track 3.785 -4.44 4.44 {-4.44 4.44}
 
 # degeneration resistor, across the axis between the two sources
-place xrs 0 7.0 90 sky130_fd_pr__res_high_po_2p85 l 7.51 guard 1 viagt 100 viagb 100
-stack -4.75 7.0
-stack 4.75 7.0
+place xrs 0 13.92 90 sky130_fd_pr__res_high_po_2p85 l 4.59 guard 1 viagt 100 viagb 100
+stack -$source_x 13.92
+stack $source_x 13.92
 
-# input pair, xm1 (A) and xm2 (B) as a cross-quad of 3-finger halves
-set pair {a1 -1.29 19.0 b1 1.29 19.0 b2 -1.29 13.0 a2 1.29 13.0}
-foreach {name x y} $pair {
-    place $name $x $y 0 sky130_fd_pr__nfet_01v8 w 3.335 l 0.15 nf 3 guard 1 viagl 100 viagr 100
-    # The generator alternates gate contacts at this length, so a poly bar
-    # joins the fingers below the diffusion.
-    rect poly [expr {$x - 0.645}] [expr {$y - 2.11}] [expr {$x + 0.645}] [expr {$y - 1.78}]
-    rect metal1 [expr {$x - 0.625}] [expr {$y - 2.06}] [expr {$x + 0.625}] [expr {$y - 1.83}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y + 1.83}] [expr {$x + 0.145}] [expr {$y + 2.15}]
+# input pair, xm1 (A) and xm2 (B) as A1 B1 over B2 A2, halves of 5 fingers
+# The generator alternates gate contacts at l = 0.15, so a poly bar on the
+# side facing the gate buses joins each half's fingers. Metal1 bars join the
+# gate pads on both sides, which alone fail the metal1 minimum area.
+foreach {name x y side} {a1 -1.77 24.16 -1 b1 1.77 24.16 -1 b2 -1.77 18.76 1 a2 1.77 18.76 1} {
+    place $name $x $y 0 sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 5 guard 1 viagl 100 viagr 100
+    rect poly [expr {$x - 1.125}] [expr {$y + $side * 1.6}] [expr {$x + 1.125}] [expr {$y + $side * 1.94}]
+    rect metal1 [expr {$x - 1.105}] [expr {$y - 1.89}] [expr {$x + 1.105}] [expr {$y - 1.66}]
+    rect metal1 [expr {$x - 0.625}] [expr {$y + 1.66}] [expr {$x + 0.625}] [expr {$y + 1.89}]
 }
 
-# pair drains and sources, stripes S D S D in every half
-foreach {y x1 x2 vias} {
-    17.8 -4.75 -1.05 {-2.01 -1.05}
-    19.2 -2.835 -0.57 {-1.53 -0.57}
-    17.8 0.57 4.75 {0.57 1.53}
-    19.2 1.05 2.835 {1.05 2.01}
-    11.8 -4.75 1.53 {0.57 1.53}
-    13.2 -2.835 2.01 {1.05 2.01}
-    12.5 -2.01 4.75 {-2.01 -1.05}
-    13.9 -1.53 2.835 {-1.53 -0.57}
-} {
-    track $y $x1 $x2
-    foreach x $vias {
-        via1 $x $y
-    }
-}
+# pair drains and sources, mirrored so that drains take the inner stripe
+set left_drains {-2.49 -1.53 -0.57}
+set left_sources {-2.97 -2.01 -1.05}
+set right_drains {0.57 1.53 2.49}
+set right_sources {1.05 2.01 2.97}
+track 24.86 -2.49 -0.57 $left_drains
+track 24.86 0.57 2.49 $right_drains
+track 23.46 -$source_x -1.05 $left_sources
+track 23.46 1.05 $source_x $right_sources
+track 19.81 -2.49 $out_x $left_drains
+track 19.11 -$out_x 2.49 $right_drains
+track 18.41 -2.97 $source_x $left_sources
+track 17.71 -$source_x 2.97 $right_sources
 
-# pair gates, each taken from one bottom contact
-foreach {x y bus} {-1.77 19.0 16.1 1.77 19.0 16.1 -0.81 13.0 10.1 0.81 13.0 9.6} {
-    rect metal1 [expr {$x - 0.1}] [expr {$y - 2.06}] [expr {$x + 0.1}] [expr {$bus + 0.13}]
+# pair gates, each half taken to its bus between the rows
+foreach {x y bus} {-2.57 22.5 22.16 2.57 22.5 22.16 -1.37 20.42 21.61 1.37 20.42 21.06} {
+    rect metal1 [expr {$x - 0.1}] [expr {min($y, $bus)}] [expr {$x + 0.1}] [expr {max($y, $bus)}]
     via1 $x $bus
 }
-track 16.1 -3.8 -1.77
-track 16.1 1.77 3.8
-track 10.1 -0.81 3.8
-track 9.6 -3.8 0.81
+track 22.16 -$in_x -2.57
+track 22.16 2.57 $in_x
+track 21.61 -1.37 $in_x
+track 21.06 -$in_x 1.37
 
 # pair rings to ground, their metal1 sides joined across the rows
-track 21.9 -7.3 7.3
-foreach x {-2.58 0 2.58} {
-    rect metal1 [expr {$x - 0.115}] 15.4 [expr {$x + 0.115}] 16.6
-    rect metal1 [expr {$x - 0.115}] 21.4 [expr {$x + 0.115}] 22.03
-    via1 $x 21.9
+foreach x {-3.54 0 3.54} {
+    rect metal1 [expr {$x - 0.115}] 20.76 [expr {$x + 0.115}] 22.16
 }
+track 26.16 -$ground_x $ground_x {-3.54 0 3.54}
 
-# loads, D A B B A D with each of xrl1 (A) and xrl2 (B) in two series halves
-place loads 0 29.7 0 sky130_fd_pr__res_high_po_1p41 l 8.51 nx 6 guard 1 viagl 100 viagr 100
-stack -2.835 34.4
-# outp steps over to x = 2.835, so the two outputs run as mirror images
-via1 1.05 34.4
-track 34.4 1.05 2.835
-via2 2.835 34.4
-via1 -0.945 35.5
-via1 2.835 35.5
-rect metal2 -1.2 35.3 3.1 35.7
-via1 -2.835 24.0
-via1 2.835 24.0
-track 24.0 -2.835 2.835
-rect metal1 -0.3 24.6 0.3 25.2
-foreach x {-5.9 5.37} {
-    rect metal1 $x 24.0 [expr {$x + 0.53}] 24.8
-    rect metal1 $x 34.6 [expr {$x + 0.53}] 35.4
+# loads, D A B B A D with xrl1 (A) and xrl2 (B) in two series halves
+# The outputs leave from the bottom heads, next to the pair, and vdd enters
+# there too, so the midpoints are joined at the top. Both outputs step the
+# same 0.945 um to their spines, which keeps their loading alike.
+place loads 0 32.1 0 sky130_fd_pr__res_high_po_1p41 l 4.87 nx 6 guard 1 viagl 100 viagr 100
+track 28.1 -2.835 -$out_x {-2.835}
+track 28.1 0.945 $out_x {0.945}
+track 29.1 -0.945 2.835 {-0.945 2.835}
+track 35.5 -2.835 2.835 {-2.835 2.835}
+rect metal1 -0.4 35.1 0.4 35.9
+
+# dummies shorted to the ring
+foreach x {-5.95 5.3} {
+    rect metal1 $x 28.1 [expr {$x + 0.65}] 28.9
+    rect metal1 $x 35.3 [expr {$x + 0.65}] 36.1
 }
 
 # ground: tails, degeneration ring, pair rings and load ring
-track 7.0 6.4 7.3
-track 7.0 -7.3 -6.4
-track 29.7 5.995 7.3
-track 29.7 -7.3 -5.995
-foreach x {-6.4 6.4} {
-    via1 $x 7.0
-}
-foreach x {-5.995 5.995} {
-    via1 $x 29.7
-}
-foreach x {-7.3 7.3} {
-    spine $x -2.0 29.7
-    foreach y {-2.0 7.0 21.9 29.7} {
-        via2 $x $y
-    }
+track 13.92 -$ground_x -4.94 {-4.94}
+track 13.92 4.94 $ground_x {4.94}
+track 32.1 -$ground_x -5.995 {-5.995}
+track 32.1 5.995 $ground_x {5.995}
+foreach x [list -$ground_x $ground_x] {
+    spine $x -1.8 32.1 [list -1.8 9.37 13.92 26.16 32.1]
 }
 
-# signal spines
-foreach {x y1 y2 taps} {
-    -4.75 0.0 17.8 {0.0 11.8 17.8}
-    4.75 2.0 17.8 {2.0 12.5 17.8}
-    -3.8 9.6 16.1 {9.6 16.1}
-    3.8 10.1 16.1 {10.1 16.1}
-    -2.835 13.2 34.4 {13.2 19.2}
-    2.835 13.9 34.4 {13.9 19.2}
-} {
-    spine $x $y1 $y2
-    foreach y $taps {
-        via2 $x $y
-    }
-}
+# signal spines, mirrored about x = 0
+spine -$out_x 19.11 28.1 {19.11 24.86 28.1}
+spine $out_x 19.81 28.1 {19.81 24.86 28.1}
+spine -$source_x 1.8 23.46 {1.8 6.57 17.71 23.46}
+spine $source_x 0.0 23.46 {0.0 6.57 18.41 23.46}
+spine -$in_x 21.06 22.16 {21.06 22.16}
+spine $in_x 21.06 22.16 {21.61 22.16}
 
 # ports
-pin vdd metal2 0.9 35.5
-pin vss metal3 -7.3 15.0
-pin inp metal3 -3.8 12.85
-pin inn metal3 3.8 12.85
-pin outp metal3 2.835 30.0
-pin outn metal3 -2.835 30.0
-pin vbn metal2 -6.3 4.3
+pin vdd metal2 0.945 29.1
+pin vss metal3 -$ground_x 15.0
+pin inp metal3 -$in_x 21.61
+pin inn metal3 $in_x 21.61
+pin outp metal3 $out_x 27.0
+pin outn metal3 -$out_x 27.0
+pin vbn metal2 0 3.785
 
 select top cell
 gds write build/gds/postamp1.gds

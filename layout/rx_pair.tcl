@@ -68,11 +68,19 @@ proc pin {name layer x y} {
     port make
 }
 
+# Resistor halves at the schematic's lengths, heads included
+set lDegen 4.22
+set lLoad 8.54
+set hDegen [expr {$lDegen / 2}]
+set hLoad [expr {$lLoad / 2}]
+
 # Row centres, bottom to top
-set yD 0.0
+# The degeneration's upper heads and the load's lower heads face the
+# transistor rows and stay put, so only the outer ends move with the length.
+set yD [expr {2.41 - $hDegen}]
 set yS 9.51
 set yC 17.25
-set yL 29.425
+set yL [expr {24.85 + $hLoad}]
 
 # Every row runs dummy, a, b, b, a, dummy, with the signal arm outside.
 proc column {pitch k} { return [expr {($k - 2.5) * $pitch}] }
@@ -95,10 +103,10 @@ for {set k 0} {$k < 6} {incr k} {
 }
 
 # Loads and degeneration
-# Each is two series halves, and the extra contact head puts the drawn
-# loads about 6% and the degeneration about 9% above the schematic.
-device rload 0 $yL sky130_fd_pr__res_high_po_1p41 l 9.15 nx 6 {*}$ring
-device rdegen 0 $yD sky130_fd_pr__res_high_po_1p41 l 4.82 nx 6 {*}$ring
+# Each is two series halves, drawn as separate resistors that the
+# schematic lists one by one.
+device rload 0 $yL sky130_fd_pr__res_high_po_1p41 l $lLoad nx 6 {*}$ring
+device rdegen 0 $yD sky130_fd_pr__res_high_po_1p41 l $lDegen nx 6 {*}$ring
 
 # Dummy shunt and low-pass resistor
 # Snakes avoid the extra heads of series segments. Magic extracts a snake
@@ -117,8 +125,8 @@ device cfilter $xM $yM sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 
 # vss spine and rails
 set xSpine -14.5
-rect m1 $xSpine -5.17 [expr {$xSpine + 1.0}] 36.76
-foreach {y half rail} [list $yD 2.41 5.97 $yL 4.575 5.97] {
+rect m1 $xSpine [expr {$yD - $hDegen - 2.76}] [expr {$xSpine + 1.0}] [expr {$yL + $hLoad + 2.76}]
+foreach {y half rail} [list $yD $hDegen 5.97 $yL $hLoad 5.97] {
     rect m1 $xSpine [expr {$y - $half - 2.76}] $rail [expr {$y - $half - 2.53}]
     rect m1 $xSpine [expr {$y + $half + 2.53}] $rail [expr {$y + $half + 2.76}]
 }
@@ -205,15 +213,15 @@ foreach k {1 2 3 4} {
 }
 
 # Load wiring
-set top [expr {$yL + 4.52}]
-set bottom [expr {$yL - 4.52}]
+set top [expr {$yL + $hLoad - 0.055}]
+set bottom [expr {$yL - $hLoad + 0.055}]
 foreach k {0 5} {
     set x [column 1.89 $k]
-    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yL + 7.2}]
-    rect m1 [expr {$x - 0.655}] [expr {$yL - 7.2}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$top + 2.68}]
+    rect m1 [expr {$x - 0.655}] [expr {$bottom - 2.68}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
 }
-set ms [expr {$yL + 6.2}]
-set mr [expr {$yL + 5.0}]
+set ms [expr {$top + 1.68}]
+set mr [expr {$top + 0.48}]
 track [expr {[column 1.89 1] - 0.2}] [expr {[column 1.89 4] + 0.2}] $ms
 track [expr {[column 1.89 2] - 0.2}] [expr {[column 1.89 3] + 0.2}] $mr
 foreach k {1 4} { via1 [column 1.89 $k] $ms }
@@ -240,27 +248,29 @@ riser $x [expr {$yC + 1.4}] 24.6
 via2 $x [expr {$yC + 1.6}]
 
 # Degeneration wiring
-set top [expr {$yD + 2.355}]
-set bottom [expr {$yD - 2.355}]
+set top [expr {$yD + $hDegen - 0.055}]
+set bottom [expr {$yD - $hDegen + 0.055}]
 foreach k {0 5} {
     set x [column 1.89 $k]
-    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yD + 5.0}]
-    rect m1 [expr {$x - 0.655}] [expr {$yD - 5.0}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$top + 2.645}]
+    rect m1 [expr {$x - 0.655}] [expr {$bottom - 2.645}] [expr {$x + 0.655}] [expr {$bottom - 1.0}]
 }
 foreach k {3 4} {
     set x [column 1.89 $k]
-    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$yD + 5.0}]
+    rect m1 [expr {$x - 0.655}] [expr {$top + 1.0}] [expr {$x + 0.655}] [expr {$top + 2.645}]
 }
-track [expr {[column 1.89 1] - 0.2}] [expr {[column 1.89 4] + 0.2}] [expr {$yD - 4.0}]
-track [expr {[column 1.89 2] - 0.2}] [expr {[column 1.89 3] + 0.2}] [expr {$yD - 2.9}]
-foreach k {1 4} { via1 [column 1.89 $k] [expr {$yD - 4.0}] }
-foreach k {2 3} { via1 [column 1.89 $k] [expr {$yD - 2.9}] }
+set ms [expr {$bottom - 1.645}]
+set mr [expr {$bottom - 0.545}]
+track [expr {[column 1.89 1] - 0.2}] [expr {[column 1.89 4] + 0.2}] $ms
+track [expr {[column 1.89 2] - 0.2}] [expr {[column 1.89 3] + 0.2}] $mr
+foreach k {1 4} { via1 [column 1.89 $k] $ms }
+foreach k {2 3} { via1 [column 1.89 $k] $mr }
 
 foreach {k y} [list 1 [expr {$yS - 1.5}] 2 [expr {$yS - 0.5}]] {
     set x [column 1.89 $k]
-    via1 $x [expr {$yD + 3.4}]
-    via2 $x [expr {$yD + 3.4}]
-    riser $x [expr {$yD + 3.2}] [expr {$y + 0.2}]
+    via1 $x [expr {$top + 1.045}]
+    via2 $x [expr {$top + 1.045}]
+    riser $x [expr {$top + 0.845}] [expr {$y + 0.2}]
     via2 $x $y
 }
 

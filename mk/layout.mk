@@ -15,3 +15,12 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 \
 		|| { tail -n 30 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -n 30 build/gds/$*.log; echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+# datasheet pictures of the drawn cells
+LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+.PHONY: layout-plots
+layout-plots: $(LAYOUT_PNG)
+
+doc/layout_%.png: build/gds/%.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
