@@ -19,6 +19,8 @@ BENCHES = {
     "offset": "calibration, nominal devices",
 }
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+# figures kept where a testbench has no row to show; raw measures are left out
+SHOWN = re.compile(r"^(\w+_(mv|ns|pct|kohm|mhz|na|mw)|trim_code|code_margin)$")
 
 
 def crossings():
@@ -107,7 +109,9 @@ def main():
         if failure:
             results[bench].append((corner, None, None, failure))
         elif not rows:
-            results[bench].append((corner, "(figures)", figures, None))
+            pairs = [pair.strip() for pair in figures.split(",")]
+            shown = ", ".join(pair for pair in pairs if SHOWN.match(pair.split("=")[0]))
+            results[bench].append((corner, "(figures)", shown, None))
         for row, status, detail in rows:
             results[bench].append((corner, row, f"{status}: {detail}", None))
 
