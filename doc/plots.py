@@ -34,7 +34,7 @@ def transimpedance():
     axes.set_xlim(1e5, 3e9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Differential transimpedance, Cpd 300 fF, schematic")
+    axes.set_title("Differential transimpedance, Cpd 300 fF, core extracted")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "transimpedance.png")
 
@@ -50,7 +50,7 @@ def eye(corner="tt"):
     axes.plot(1e9 * phase[order], 1e3 * vdiff[last_bits][order], ",", alpha=0.5)
     axes.set_xlabel("time in two bit periods (ns)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Eye at {corner}, 0 to 20 uA PRBS7 at 125 Mb/s, schematic")
+    axes.set_title(f"Eye at {corner}, 0 to 20 uA PRBS7 at 125 Mb/s, core extracted")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"eye_{corner}.png")

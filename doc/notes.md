@@ -1,7 +1,8 @@
 # Design notes
 
-Failures met while bringing up the first transistor-level chain, with their cause and fix.
-Figures are from `signoff sim signoff/kakrel.toml BENCH --corner CORNER` on the schematic netlists.
+Failures met while bringing up the transistor-level chain and drawing its core, with their cause and fix.
+Figures are from `signoff sim signoff/kakrel.toml BENCH --corner CORNER` on the schematic netlists, unless a
+section names another run.
 
 ## Transimpedance at ff_hot was 14.8 kOhm
 
@@ -73,15 +74,20 @@ their gate at ground they work as cascodes and drop about 1 V. Bit 5's switches 
 4x wider (1.68/0.15 um), which returns about 0.15 V to those units. Their gates add a few fF to s5, s5b and the
 pedestal, well inside what the bit 5 driver was sized for.
 
-## Post-amplifier load drawn in two halves reads 8% high
+## Drawn resistor halves read 6 to 9% high
 
-postamp1's loads are drawn as two series halves of l = 8.51 um so that they can be interleaved D A B B A D.
-Magic extracts each half as the fixed-width res_high_po_1p41 device, whose model adds its contact resistance at
-both ends. The pair of halves reads about 4.43 kOhm against 4.11 kOhm for the schematic's single 17.02 um body.
-LVS still matches, because series pieces are merged before sizes are compared. The drawn stage has about 5% more
-gain, a 34 mV lower output common mode and a pole about 6% lower than the schematic (`signoff run
-signoff/postamp1.toml`, postamp1 bench). We kept the interleaved halves for matching and simulate the extracted
-netlist everywhere.
+The loads and degeneration resistors are drawn as two series halves each, so that they can be interleaved. Magic
+extracts each half as a kit resistor with its own contact heads, about 0.28 kOhm each, and the first drawings of
+both cells read high against the single bodies of the schematics. postamp1's loads came to 4.43 kOhm against
+4.11 kOhm, rx_pair's loads 6% high and its degeneration 9% high. LVS still matched, because series pieces are
+merged before lengths are compared. In the extracted core the stage gains rose about 5%, and postamp1's output
+common mode fell by 34 mV (`signoff run signoff/postamp1.toml` and `signoff run signoff/rx_pair.toml` on the
+first drawings).
+
+The schematics now list the halves, with lengths that include the heads (8.54 um for rx_pair's loads, 4.22 um for
+its degeneration, 4.87 um for postamp1's loads), and the layouts draw exactly those lengths. The dummy shunt and the
+low-pass resistor stay single snakes, drawn 0.53 um (1.41 um wide) and 0.91 um (0.35 um wide) longer per bend,
+because Magic extracts a bend that much short.
 
 ## Magic script scale and via enclosures
 
@@ -89,3 +95,26 @@ While drawing postamp1, a restored box read internal units (0.005 um) as lambda,
 off. Positions are now given in um and the scale is read from a 1 um box. Bare 0.26 um vias on 0.23 um stripes gave
 via.5a and via2.5 errors, and the generator's gate pads at l = 0.15 fail the metal1 minimum area. Every via now gets
 its own landing pads, and the gate pads are joined by a metal1 bar.
+
+## Bandwidth stretch lost to the extracted postamp1
+
+With postamp1 drawn at the first plan's sizes (120 uA a side into 4.2 kOhm) and rx_pair extracted, the ss_hot
+bandwidth was 191.3 MHz against the 200 MHz stretch (`signoff run signoff/kakrel.toml`, before commit 55d72b6).
+postamp1's output pole was the lowest at 344 MHz, loaded by postamp2's pair. A first attempt put postamp2 at 1.5
+times the current with the same gm/Id and 0.5 V load drop (45 um pair, 270 uA a side, 1.87 kOhm), which gave 214 MHz
+on the schematic but only 191 MHz with postamp1 extracted, because its wider pair loads postamp1 more. The second
+attempt did the same for postamp1 (30 um pair, 180 uA a side, 2.8 kOhm) and redrew it, and the extracted core now
+reaches 214 MHz at ss_hot. Supply power went from 1.67 to 2.21 mW at tt, and the comparator's input pair was left
+as it was, so its offset row keeps its margin.
+
+## Trim range after raising pd
+
+The systematic offset before trim is pd (1/Rdum - 1/10 kOhm), where the on-chip dummy shunt moves by about 17%
+with the poly corner and temperature against the fixed bench resistor. Raising pd to 0.43 V therefore widened it,
+and the 16 mismatch samples at ff_cold ended as close as 4 codes to code 0 with the first drawing of the core. A
+scratch run with pd at 0.35 V and 0.15 V of degeneration gave 6 codes at the same corner, but only 48.7 mV of
+saturation margin at ss devices, 1.89 V, 105 C with passives low (`signoff sim signoff/kakrel.toml offset --corner
+ff_cold` and the ac testbench at that crossing, in a copy). A lower pd buys little range, because the mismatch
+spread alone is about 14 codes, so pd stays at 0.43 V. The final drawing ends at least 6 codes from either end over
+the mismatch runs at tt, ss_hot, ss_cold and ff_cold, and at least 11 codes at every crossing with nominal devices
+(doc/crossings.md). The trim_code_in_range row keeps watch.
