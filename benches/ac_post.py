@@ -31,7 +31,7 @@ def read_show(text):
     names = None
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields or fields[0] == "BSIM4v5:" or line.lstrip().startswith("BSIM"):
+        if not fields or fields[0].startswith("BSIM"):
             continue
         key = fields[0]
         if key == "device":
