@@ -2,11 +2,13 @@
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
 SIGNOFF_CONFIG := signoff/kakrel.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus test signoff check chip plots crossings clean
+.PHONY: all stimulus test signoff check chip plots datasheet crossings clean
 
 all: logic layout stimulus
 
@@ -38,3 +40,7 @@ crossings: all
 # datasheet plots from the last sign-off run, and the drawn cells
 plots: layout-plots
 	python3 doc/plots.py
+
+# result tables of the datasheet from the last sign-off run
+datasheet:
+	python3 doc/datasheet.py

@@ -17,7 +17,7 @@ isteady pd 0 PWL(0 0 {lit_start} 0 {lit_start+0.5n} 20u {lit_start+200n} 20u {li
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cal_done) v(xchip.search) v(vdd) vdd#branch @ilight[current]
+save v(outp) v(outn) v(cal_done) v(xchip.search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) vdd#branch @ilight[current]
 tran 0.1n 4.39u
 
 let vdiff = v(outp) - v(outn)
@@ -49,5 +49,6 @@ print cal_cycles offset_mv swing_mv power_mw
 set wr_singlescale
 set wr_vecnames
 wrdata eye.dat vdiff @ilight[current]
+wrdata calibration.dat vdiff v(xchip.search) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -17,5 +17,9 @@ let in_rms_na = 1e9 * inoise_total
 let in_rms_zt_na = 1e9 * onoise_total / zt_mid
 print in_rms_na in_rms_zt_na
 print all > noise_contributions.txt
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots from the last `signoff run signoff/kakrel.toml` (make plots)."""
 
+import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -10,9 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "signoff" / "kakrel" / "spec"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 BIT_PERIOD = 8e-9
+CLOCK_PERIOD = 20e-9
 
 
 def load(path, columns):
@@ -24,10 +26,16 @@ def load(path, columns):
     return data.T
 
 
-def transimpedance():
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+    plt.close(figure)
+
+
+def transimpedance(run):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        frequency, magnitude = load(RUN / "ac" / corner / "transimpedance.dat", 2)
+        frequency, magnitude = load(run / "ac" / corner / "transimpedance.dat", 2)
         axes.semilogx(frequency, 20 * np.log10(magnitude), label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dB Ohm)")
@@ -35,12 +43,34 @@ def transimpedance():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title("Differential transimpedance, Cpd 300 fF, core extracted")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "transimpedance.png")
+    save(figure, "transimpedance.png")
 
 
-def eye(corner="tt"):
-    time, vdiff, current = load(RUN / "chip" / corner / "eye.dat", 3)
+def noise_density(run):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, density, _ = load(run / "noise" / corner / "noise_density.dat", 3)
+        axes.loglog(frequency, 1e12 * density, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (pA/rtHz)")
+    axes.set_xlim(1e4, 1e8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("Input-referred noise density, .noise, core extracted")
+    save(figure, "noise_density.png")
+
+
+def worst_eye_corner(run):
+    with open(run / "values.csv", newline="") as table:
+        eyes = {line["where"]: float(line["value"]) for line in csv.DictReader(table)
+                if line["row"] == "eye"}
+    if not eyes:
+        sys.exit(f"plots: {run / 'values.csv'} holds no eye row")
+    return min(eyes, key=eyes.get)
+
+
+def eye(run, corner):
+    time, vdiff, current = load(run / "chip" / corner / "eye.dat", 3)
     lit = current > 0.5 * current.max()
     first = time[np.flatnonzero(lit)[0]]
     last_bits = time >= first + 27 * BIT_PERIOD
@@ -52,10 +82,46 @@ def eye(corner="tt"):
     axes.set_ylabel("outp - outn (mV)")
     axes.set_title(f"Eye at {corner}, 0 to 20 uA PRBS7 at 125 Mb/s, core extracted")
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / f"eye_{corner}.png")
+    save(figure, f"eye_{corner}.png")
+
+
+def calibration(run, corner="tt"):
+    columns = load(run / "chip" / corner / "calibration.dat", 10)
+    time, vdiff, search, done = columns[:4]
+    bits = columns[4:]
+    high = 0.5 * search.max()
+    finish = time[np.flatnonzero(done > high)[0]]
+    window = (time > finish - 75 * CLOCK_PERIOD) & (time < finish + 20 * CLOCK_PERIOD)
+    code = sum((bit > high) * 2 ** (5 - index) for index, bit in enumerate(bits))
+    cycles = (time[window] - finish) / CLOCK_PERIOD
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    upper.plot(cycles, 1e3 * vdiff[window], linewidth=0.8)
+    upper.set_ylabel("outp - outn (mV)")
+    upper.set_ylim(-300, 300)
+    upper.grid(True, alpha=0.3)
+    upper.set_title(f"Calibration at {corner}, chip testbench, core extracted")
+    lower.step(cycles, code[window], where="post")
+    lower.set_ylabel("trim code")
+    lower.set_xlabel("clock cycles from cal_done")
+    lower.set_ylim(-2, 65)
+    lower.grid(True, alpha=0.3)
+    save(figure, "calibration.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "kakrel" / "spec",
+                        help="the spec folder of a signoff run")
+    run = parser.parse_args().run
+    transimpedance(run)
+    noise_density(run)
+    eye(run, "tt")
+    worst = worst_eye_corner(run)
+    if worst != "tt":
+        eye(run, worst)
+    calibration(run)
 
 
 if __name__ == "__main__":
-    transimpedance()
-    eye()
+    main()

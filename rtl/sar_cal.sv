@@ -41,13 +41,29 @@ module sar_cal (
     logic [4:0] count;
     logic [5:0] trial_bit;
     logic [1:0] votes;
-    logic       keep;
-    logic [5:0] decided;
+    logic [5:0] next_if_high;
+    logic [5:0] next_if_low;
+    logic [5:0] next_code;
 
-    // The third decision is used straight from the comparator latch, so the
-    // bit is resolved on the same edge that reads it.
-    assign keep    = (votes[0] & votes[1]) | (votes[0] & cmp) | (votes[1] & cmp);
-    assign decided = keep ? trim : trim & ~trial_bit;
+    // Code after a decision: drop the trial bit unless kept, then try the next bit
+    function automatic logic [5:0] next_trial(input logic keep, input logic [5:0] code,
+                                              input logic [5:0] bit_under_test);
+        logic [5:0] decided;
+        decided = keep ? code : code & ~bit_under_test;
+        return bit_under_test[0] ? decided : decided | (bit_under_test >> 1);
+    endfunction
+
+    // The third decision arrives from the comparator latch late in the cycle, so
+    // the next code is worked out for both of its values and cmp only selects.
+    assign next_if_high = next_trial(votes[0] | votes[1], trim, trial_bit);
+    assign next_if_low  = next_trial(votes[0] & votes[1], trim, trial_bit);
+
+    sar_cal_select select (
+        .cmp    (cmp),
+        .if_high(next_if_high),
+        .if_low (next_if_low),
+        .chosen (next_code)
+    );
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -79,12 +95,11 @@ module sar_cal (
                         5'd4: begin
                             count  <= '0;
                             cmp_en <= 1'b0;
+                            trim   <= next_code;
                             if (trial_bit[0]) begin
-                                trim   <= decided;
                                 search <= 1'b0;
                                 state  <= FINISH;
                             end else begin
-                                trim      <= decided | (trial_bit >> 1);
                                 trial_bit <= trial_bit >> 1;
                             end
                         end

@@ -1,0 +1,6 @@
+# sar_cal through the stock OpenROAD flow
+
+.PHONY: flow
+
+flow:
+	flow/run.sh

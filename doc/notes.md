@@ -118,3 +118,20 @@ ff_cold` and the ac testbench at that crossing, in a copy). A lower pd buys litt
 spread alone is about 14 codes, so pd stays at 0.43 V. The final drawing ends at least 6 codes from either end over
 the mismatch runs at tt, ss_hot, ss_cold and ff_cold, and at least 11 codes at every crossing with nominal devices
 (doc/crossings.md). The trim_code_in_range row keeps watch.
+
+## Setup miss on the late comparator decision
+
+The first run of sar_cal through the stock flow missed setup by 0.124 ns at the slow corner (ss, 1.60 V, 100 C,
+with the 5% derate; `signoff sim signoff/kakrel.toml flow` on the uncommitted tree). cmp arrives 18 ns after the
+launching edge, because the comparator evaluates from the falling edge and may take the 8 ns that its resolution
+row allows. Synthesis did not know that cmp is late and buried it under a majority gate and two more gates on the
+way to trim[4]. Removing the port buffers gave exactly 0 ns, which is no margin. The RTL now works out the next
+code for both values of the third decision and lets cmp pick between them in sar_cal_select, a mux kept as its own
+hierarchy. Setup is +0.50 ns and hold +0.11 ns in the same flow, and the logic testbench gives the same results
+as before.
+
+## KLayout m3.2 on side-edge pins
+
+With the new RTL the routed block had two m3.2 errors in the platform's KLayout deck while the router's own check
+was clean. Both were 25 nm notches where a met3 wire joined a met3 pin on the right edge (trim[4]). The pins now go
+on the top and bottom edges only (met2), and the same run gives no violation.
