@@ -108,7 +108,11 @@ def figure_samples(bench, figure, corner, samples, out):
 
 
 def revision():
-    """Commit of the working tree, marked when it holds changes."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+    """Commit of the working tree, marked when files outside doc/ hold changes."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown revision"
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
+                              "--", ".", ":(exclude)doc"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0 or changes.returncode != 0:
+        return "unknown revision"
+    return commit.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
