@@ -93,13 +93,18 @@ def number(value):
 
 def worst(row, entries):
     values = [value for _, value in entries]
-    if row.get("statistic") == "sigma":
-        return None
-    return max(values) if "max" in row else min(values)
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+def row_corners(row):
+    # mismatch samples run at the typical corner unless the row names its own
+    if "corners" in row:
+        return row["corners"]
+    return ["tt"] if "samples" in row else CORNERS
 
 
 def row_cells(row, entries, verdicts):
-    corners = row.get("corners", CORNERS)
+    corners = row_corners(row)
     cells = []
     for corner in CORNERS:
         if corner not in corners:
@@ -123,16 +128,27 @@ def limit(row):
         parts.append(f"at least {row['min']}")
     if "max" in row:
         parts.append(f"at most {row['max']}")
+    if not parts:
+        return "none"
     return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
-def status(row, report):
-    check = report["checks"]["spec"]
-    for item in check["items"]:
+def holds(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def status(row, entries, report):
+    if "min" not in row and "max" not in row:
+        return "printed only"
+    if row.get("stretch"):
+        if not entries:
+            return "stretch, not run"
+        met = all(holds(row, value) for _, value in entries)
+        return "stretch, met" if met else "stretch, missed"
+    for item in report["checks"]["spec"]["items"]:
         if item["name"] == row["name"]:
-            text = item["status"]
-            return "stretch, " + text if row.get("stretch") else text
-    return "not judged"
+            return item["status"]
+    raise DatasheetError(f"the run holds no item for row {row['name']}")
 
 
 def results_table(spec, report):
@@ -143,9 +159,10 @@ def results_table(spec, report):
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows_of_configuration():
         bench = row["figure"].split(".")[0]
-        cells = row_cells(row, values.get(row["name"], []), verdicts)
+        entries = values.get(row["name"], [])
+        cells = row_cells(row, entries, verdicts)
         lines.append(f"| {row['about']} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(bench, bench)} | {status(row, report)} |")
+                     + f" | {SOURCES.get(bench, bench)} | {status(row, entries, report)} |")
     return lines
 
 

@@ -30,11 +30,15 @@ drawn, and every testbench simulates their extracted netlists.
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run`, which makes `make check`) on commit 8be320d, copied from
-build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`.
-rx_pair and postamp1 are simulated from their extracted layouts (capacitance only). bias, trim_dac, postamp2,
-comparator and cal_if are still schematics with estimated wire loads, which is why signoff calls every status
-"on the schematic". No figure comes from a model.
+The datasheet ([Kakrel photocurrent receiver](doc/datasheet.md)) gives every row at every corner, the plots, the
+supply current and rejection, and the model's long records. Every figure below comes from one CI run (`.ci/run`,
+which makes `make check`) on commit 542658e, copied from build/signoff/kakrel/spec/table.md of that run, and the
+plots are drawn from the same run by `make plots`. All three configurations end in SIGNOFF PASS, and
+signoff/pending is empty. rx_pair and postamp1 are simulated from their extracted layouts (capacitance only).
+bias, trim_dac, postamp2, comparator and cal_if are still schematics with estimated wire loads, which is why
+signoff calls the status of every analog row "on the schematic". The model bandwidth row compares the Python model
+with the transistors at each corner, the logic rows come from RTL simulation, and the slack and violation rows from
+the routed sar_cal.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,16 +54,17 @@ comparator and cal_if are still schematics with estimated wire loads, which is w
 | settled differential output change for 20 uA of light, after calibration | at least 400 | 769.03 | mV | tt | 769.03 | 769.03 | met on the schematic |
 | vertical eye opening at the best sampling phase, 0 to 20 uA PRBS7 at 125 Mb/s after calibration | at least 250 | 527.46 | mV | ff_hot | 527.46 | 956.01 | met on the schematic |
 | supply power during data, from a transient | at most 3 | 2.2147 | mW | tt | 2.2147 | 2.2147 | met on the schematic |
-| model bandwidth against the transistors, magnitude of the difference | at most 10 |  | % |  |  |  | not measured |
-| self-checking bench of the calibration logic around the receiver model | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
-| DRC and routing violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| model bandwidth against the transistors, magnitude of the difference | at most 10 | 4.021 | % | ss_hot | 0.27852 | 4.021 | met on the schematic |
+| self-checking bench of the calibration logic around the receiver model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| worst setup slack of the routed logic | at least 0 | 0.5013 | ns | tt | 0.5013 | 0.5013 | met |
+| worst hold slack of the routed logic | at least 0 | 0.1054 | ns | tt | 0.1054 | 0.1054 | met |
+| DRC and routing violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | least vds - vdsat of the receiver, trim DAC and post-amplifier devices, dark and with 20 uA of light | at least 50 | 72.47 | mV | ff_hot | 72.47 | 142.75 | met on the schematic |
 | input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 66.054 | nA | ff_hot | 51.547 | 66.054 | met on the schematic |
 | differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 9.6658 | mV | ss_hot sample 11 | 0.25564 | 9.6658 | met on the schematic |
 | distance of the final trim code from 0 and 63 | at least 1 | 6 | codes | ss_hot sample 1 | 6 | 31 | met on the schematic |
+| dark supply current on the final trim code at every corner, 3 mW at 1.89 V | at most 1587 | 1235.7 | uA | ff_cold | 1195.5 | 1235.7 | met on the schematic |
 | dark differential output offset after calibration at every corner, nominal devices | at most 20 | 8.1917 | mV | tt | 3.1309 | 8.1917 | met on the schematic |
 | input-referred offset sigma of the comparator | at most 2.5 | 1.7367 | mV | tt, sigma of 16 samples | 1.7367 | 1.7367 | met on the schematic |
 | comparator output for +1 mV about its threshold, 50 MHz clock through cal_if | at least 1 | 1 | decision | tt | 1 | 1 | met on the schematic |
@@ -80,8 +85,8 @@ netlist:
 
 ![Eye at tt](doc/eye_tt.png)
 
-The stretch rows are printed and gate nothing. Rows that are not built yet are listed in signoff/pending, which
-CI prints on every run.
+The stretch rows are printed and gate nothing. The bandwidth stretch (200 MHz) is met at every corner, and the
+noise stretch (50 nA at ss_hot) is missed at 56.9 nA. signoff/pending, which CI prints on every run, is empty.
 
 ## Gain and bandwidth
 
@@ -134,6 +139,39 @@ The offset testbench also runs its 16 fixed-seed mismatch samples at ss_hot and 
 offset takes the most of the trim range. The final code stays at least 6 codes from either end, and the trimmed
 offset at most 9.7 mV.
 
+## Model
+
+The model (model/, numpy and scipy) describes the chain by four real poles with their gains, the offset before
+trim, the current of every DAC bit, the comparator's offset and decision noise, and the input-referred noise
+density. Its own testbench (`model`, a command testbench of signoff/kakrel.toml) runs the trim search, the .ac,
+the .noise and the DAC operating points on the extracted core at each corner, fits the parameters and compares the
+model's bandwidth with the chain's. The poles are least-squares fits of each node ratio from 1 to 400 MHz, because
+four poles placed at the -3 dB points of the ratios give a chain 10 to 13% too fast. The model is 0.3 to 4% fast
+against the transistors in the run above, and the note Error and noise model gives its equations and parameters.
+
+Two make targets run what CI cannot. `make model-prbs` sends PRBS7 and PRBS15 records of more than 100,000 bits
+through the model of each corner with its noise, and `make model-yield` runs the calibration over 10,000 draws a
+corner of offset, DAC mismatch and comparator offset and noise, with spreads taken from 16 mismatch samples of the
+model and comparator testbenches. Their records are committed in doc/ and summarised in the datasheet. The least
+eye with noise is 535 mV at ff_hot, and the calibration yield is 99.87% or better, the losses being parts at the
+ends of the trim range at ss_hot and ff_cold.
+
+## Calibration logic
+
+sar_cal has three testbenches of its own, each a command testbench of signoff/kakrel.toml with rows at tt only.
+
+| Testbench | Contents | Figure |
+|---|---|---|
+| logic (Verilator) | verif/sar_cal_bench.cpp: 4,000 calibrations against a behavioural receiver with drawn offsets, DAC errors, comparator offset and noise and two settling cycles, then a reset at every half cycle of the search; outputs checked cycle by cycle, final code within one step of a noiseless search, cal_done within 100 cycles | 0 failures |
+| logic (Icarus) | verif/sar_cal_reset_tb.sv: clock running and cmp unknown during reset; a second copy with the clock stopped and rst_n low from time zero | 0 unknown outputs |
+| flow | flow/: the stock OpenROAD flow on sky130hd at 50 MHz, slow and fast Liberty with a 5% derate, then the platform's KLayout DRC | setup 0.50 ns, hold 0.11 ns, 0 violations |
+
+The comparator's decision arrives up to 18 ns after the launching edge, so sar_cal works out the next code for both
+values of the third comparison and cmp only selects between them in sar_cal_select. Icarus takes the change of
+rst_n from x to 0 at time zero as a falling edge, so the time-zero copy shows no unknown. Only an initialiser on the
+declaration of rst_n gives no edge, and then every output stays unknown until the first clock, which is an effect
+of the simulator's event order and is written in the test.
+
 ## Sign-off
 
 The project needs the `signoff` command (version 1.6c was used), which judges the testbenches against the
@@ -142,26 +180,38 @@ line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs ev
 kakrel.toml (the whole receiver, kind models) and one configuration of kind analog for each drawn cell. While
 rows stand in signoff/pending the verdict of kakrel.toml is SIGNOFF OPEN at best.
 
-Two planted faults are run by signoff in a copy of the project. A postamp1 half with its gate on the wrong bus
-must fail LVS (tests/faults/postamp1_gate_on_wrong_bus.patch), and a postamp2 degeneration resistor typed ten
-times too long must fail the transimpedance row (tests/faults/postamp2_degeneration_10x.patch).
+Five planted faults are run by signoff in a copy of the project, and each must turn a passing item into a failing
+one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/postamp1_gate_on_wrong_bus.patch | a postamp1 half with its gate on the wrong bus, in the layout | LVS of postamp1 |
+| tests/faults/postamp2_degeneration_10x.patch | postamp2 degeneration resistor typed ten times too long | transimpedance row |
+| tests/faults/postamp2_wire_load_pf.patch | postamp2 output wire loads typed in pF, which moves the model's output pole to 6 MHz | bandwidth row |
+| tests/faults/sar_cal_first_decision_only.patch | each bit follows the first of its three decisions | logic testbench |
+| tests/faults/sar_cal_trial_settle_short.patch | each trial code settles one cycle instead of two | logic testbench |
 
 ## Running
 
-The tools are ngspice 45, Verilator, Magic, Netgen, KLayout, the sky130A PDK under $PDK_ROOT, `signoff`, GNU make
-and Python 3. From the project root:
+The tools are ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
+Magic, Netgen, KLayout, the sky130A PDK under $PDK_ROOT, `signoff`, GNU make, g++ and Python 3. From the project
+root:
 
 ```
-python3 -m pip install -r requirements.txt   # numpy, matplotlib, pytest
-make chip        # build the logic library and the layouts, then the chip testbench at tt
-make check       # pytest, then signoff run on every configuration in signoff/
-make crossings   # the shortest testbenches at the crossings, written to doc/crossings.md
-make plots       # datasheet plots from the last sign-off run, and the layout pictures
+python3 -m pip install -r requirements.txt   # numpy, scipy, matplotlib, pytest
+make chip         # build the logic library and the layouts, then the chip testbench at tt
+make check        # pytest, then signoff run on every configuration in signoff/
+make flow         # sar_cal through the stock OpenROAD flow, into build/flow
+make crossings    # the shortest testbenches at the crossings, written to doc/crossings.md
+make model-prbs   # long PRBS records through the model, written to doc/
+make model-yield  # calibration yield of the model, written to doc/
+make plots        # datasheet plots from the last sign-off run, and the layout pictures
+make datasheet    # result tables of the datasheet from the last sign-off run
 ```
 
-`.ci/run` installs what it needs and runs `make check`. Its run on commit 8be320d, on a clean clone with an empty
-HOME, took 6 min 6 s on 8 cores, of which the spec check of signoff/kakrel.toml took 333 s. The longest single
-simulation is the chip testbench, about 70 s of one core at each corner.
+`.ci/run` installs what it needs and runs `make check`. Its run on commit 542658e, on a clean clone with an empty
+HOME, took 6 min 7 s on 8 cores, of which the spec check of signoff/kakrel.toml took 336 s, the OpenROAD flow
+included. The longest single simulation is the chip testbench, about 70 s of one core at each corner.
 
 ## Ports
 
@@ -203,11 +253,13 @@ offset after trim 90 cycles after the release, and fail when the search ends lat
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, plus the analog top level, the logic bridges and the chip |
-| rtl/ | sar_cal and its d_cosim wrapper |
+| rtl/ | sar_cal, its decision mux and its d_cosim wrapper |
 | benches/ | ngspice testbenches and their post-processing scripts |
 | layout/ | Magic scripts of the drawn cells, and the script that draws their pictures |
 | crossings/ | the crossing corners and the script that runs them |
-| model/ | the eye measurement |
+| model/ | the error and noise model, its testbench, its long records and the eye measurement |
+| verif/ | the Verilator testbench and the Icarus reset test of sar_cal |
+| flow/ | the OpenROAD flow configuration, constraints and report script of sar_cal |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases; test inputs written by the project are in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design notes, crossings, plots |
+| doc/ | datasheet, design review, design notes, model note and records, crossings, plots |

@@ -62,7 +62,7 @@ The model testbench is one command bench (`python3 model/bench.py`) over every b
 | dac_unit_na, dac_worst_step_error_lsb | mean unit current, largest bit error against its binary share |
 | out_noise_mv, model_out_noise_mv | output noise, 10 kHz to 10 GHz, from .noise and through the model |
 
-The figures below come from the corner runs of `make model-prbs` (`signoff sim signoff/kakrel.toml model --corner CORNER --out build/model/CORNER`), on the drawn rx_pair and postamp1 with the other blocks as schematics.
+The figures below come from the corner runs of `make model-yield` on commit 51ce63f (`signoff sim signoff/kakrel.toml model --corner CORNER --out build/model/CORNER`), on the drawn rx_pair and postamp1 with the other blocks as schematics. The runs of `make model-prbs` on commit 593c4db gave the same figures.
 
 | Corner | bw_error_pct | model_bw_mhz | chain_bw_mhz | stage_3db_bw_mhz | Poles in, fe, pa1, pa2 (MHz) | pin_capacitance_ff | offset_before_ua | trim_code, model_trim_code |
 |---|---|---|---|---|---|---|---|---|
