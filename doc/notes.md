@@ -138,7 +138,8 @@ on the top and bottom edges only (met2), and the same run gives no violation.
 
 ## Comparator current from an operating point
 
-The first supply testbench read 29.3 uA in the idle comparator at tt from an operating point. The operating
+The first supply testbench read 29.3 uA in the idle comparator at tt from an operating point (`signoff sim
+signoff/kakrel.toml supply --corner tt` on the tree before commit 593c4db). The operating
 point had left the NAND latch midway (q and qb both at 0.84 V), with both halves conducting. The currents now come
 from a 40 ns transient that starts with the latch set (.ic), which reads about 1 nA, and the ripple is still taken
 by .ac.
@@ -146,14 +147,15 @@ by .ac.
 ## Model poles placed at the -3 dB points
 
 The first model put each stage's pole at the -3 dB point of its node ratio, as the ac testbench prints them. Its
-bandwidth came out 10 to 13% above the chain's (279.2 against 250.2 MHz at tt), which would fail the model
+bandwidth came out 10 to 13% above the chain's (279.2 against 250.2 MHz at tt, stage_3db_bw_mhz of the model
+testbench in `make model-yield` on commit 51ce63f), which would fail the model
 bandwidth row, because each ratio falls faster inside the chain's band than one pole at its own -3 dB point. Each
 pole is now a least-squares fit of its ratio from 1 to 400 MHz, and the model is 0.3 to 4% fast at the five
 corners.
 
 ## Calibration yield with independent DAC bits
 
-The first yield record drew every DAC bit with its own full spread of about 3% and gave 98.6% at tt. Most of that
+The first yield record drew every DAC bit with its own full spread of about 3% and gave 98.6% at tt (a run of `make model-yield` on the tree before commit 593c4db). Most of that
 spread is common to every bit, because the units share one bias, so it is a gain error of the DAC rather than a
 step error, and drawing it bit by bit made up steps of several units at the major carry. The common part and the
 unit mismatch are now drawn apart, from the same 16 mismatch samples, and tt gives 100% over 10,000 draws.
