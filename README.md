@@ -152,13 +152,15 @@ against the transistors in the run above, and the note Error and noise model giv
 Two make targets run what CI cannot. `make model-prbs` sends PRBS7 and PRBS15 records of more than 100,000 bits
 through the model of each corner with its noise, and `make model-yield` runs the calibration over 10,000 draws a
 corner of offset, DAC mismatch and comparator offset and noise, with spreads taken from 16 mismatch samples of the
-model and comparator testbenches. Their records are committed in doc/ and summarised in the datasheet. The least
+model and comparator testbenches. Their records, made on commits 593c4db (PRBS) and 51ce63f (yield), are committed in doc/ and summarised in the
+datasheet. The least
 eye with noise is 535 mV at ff_hot, and the calibration yield is 99.87% or better, the losses being parts at the
 ends of the trim range at ss_hot and ff_cold.
 
 ## Calibration logic
 
 sar_cal has three testbenches of its own, each a command testbench of signoff/kakrel.toml with rows at tt only.
+The figures are from the CI run on commit 542658e.
 
 | Testbench | Contents | Figure |
 |---|---|---|

@@ -186,7 +186,8 @@ through the model and Calibration yield of the model, list their inputs and what
 
 ## Calibration logic
 
-sar_cal is synthesisable SystemVerilog. It is checked three ways, each a testbench of signoff/kakrel.toml.
+sar_cal is synthesisable SystemVerilog. It is checked three ways, each a testbench of signoff/kakrel.toml, and the
+results below are from the CI run on commit 542658e.
 
 | Check | What it runs | Result |
 |---|---|---|
