@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * in as part of the bench.
 .include $ROOT/cells/bias.spice
 ib 0 ibias 20u
-xbias vdd 0 ibias vbp vsink vcg bias
+xbias vdd 0 ibias vbp vsink vcg vinr bias
 
 xdut vdd 0 pd vinr vcg vsink vfs vfr_lp rx_pair
 

@@ -53,6 +53,7 @@ meas ac ripple_100mhz find ripple at=1e8
 let ripple_1mhz_mv = 1000 * ripple_1mhz
 let ripple_10mhz_mv = 1000 * ripple_10mhz
 let ripple_100mhz_mv = 1000 * ripple_100mhz
-print ripple_1mhz_mv ripple_10mhz_mv ripple_100mhz_mv
+let ripple_worst_mv = max(max(ripple_1mhz_mv, ripple_10mhz_mv), ripple_100mhz_mv)
+print ripple_1mhz_mv ripple_10mhz_mv ripple_100mhz_mv ripple_worst_mv
 .endc
 .end

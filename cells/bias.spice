@@ -1,5 +1,5 @@
 * bias: mirrors from the bench current
-.subckt bias vdd vss ibias vbp vsink vcg
+.subckt bias vdd vss ibias vbp vsink vcg shunt
 
 * bench current diode, 20 uA
 * W/L of 8 keeps the tail copies' Vdsat near 0.14 V for the ss_cold headroom,
@@ -21,6 +21,16 @@ xmsr vskr vskr srr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 xrsr srr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrsk vskr vsink vss sky130_fd_pr__res_high_po w=0.35 l=20.8
 xcsk vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* replica shunt, in place of a dummy resistor
+* pd follows the poly through the replica stack below, so a resistor on vinr
+* carries a nearly fixed current while the bench's 10 kOhm does not. A sink built
+* like the reference above takes the whole shunt current instead, which leaves
+* only pd's own spread as systematic offset. 2.5 times the reference width and
+* a resistor trimmed for the code at ss_hot and ff_cold to sit equally far from
+* the ends, about 42 uA.
+xmsh shunt vsink shh vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xrsh shh vss vss sky130_fd_pr__res_high_po w=1.41 l=18.85
 
 * common-gate bias from a replica stack
 xmp2 vcgr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=6 nf=50 ad=3.625 as=3.77 pd=54.5 ps=56.7

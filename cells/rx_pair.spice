@@ -22,10 +22,15 @@ xrlrb rlr vfr vss sky130_fd_pr__res_high_po w=1.41 l=8.54
 xmskr vinr vsink skr vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
 xrdgra skr dgr vss sky130_fd_pr__res_high_po w=1.41 l=4.22
 xrdgrb dgr vss vss sky130_fd_pr__res_high_po w=1.41 l=4.22
-* dummy shunt against the bench 10 kOhm
-xrdum vinr vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 * replica low-pass, about 2 MHz, so the replica adds little noise
+* The capacitor returns to the supply, so vfr_lp keeps the ripple that vfs carries
+* and postamp1 sees it as common mode.
 xrf vfr vfr_lp vss sky130_fd_pr__res_high_po w=0.35 l=52.9
-xcf vfr_lp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf vfr_lp vddc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vfs lags the supply by the pole of RLs and its node, so the capacitor takes
+* vdd through a pole of the same time constant, about 0.15 ns. A large capacitor
+* and a small resistor keep the added noise low.
+xrr vdd vddc vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xcr vss vddc sky130_fd_pr__cap_mim_m3_1 w=10 l=9.4
 .ends

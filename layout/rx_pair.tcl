@@ -69,6 +69,7 @@ proc pin {name layer x y} {
 }
 
 # Resistor halves at the schematic's lengths, heads included
+set lRipple 1.5
 set lDegen 4.22
 set lLoad 8.54
 set hDegen [expr {$lDegen / 2}]
@@ -108,20 +109,26 @@ for {set k 0} {$k < 6} {incr k} {
 device rload 0 $yL sky130_fd_pr__res_high_po_1p41 l $lLoad nx 6 {*}$ring
 device rdegen 0 $yD sky130_fd_pr__res_high_po_1p41 l $lDegen nx 6 {*}$ring
 
-# Dummy shunt and low-pass resistor
-# Snakes avoid the extra heads of series segments. Magic extracts a snake
-# 0.53 um short per bend at 1.41 um wide and 0.91 um at 0.35 um, so the legs
-# are drawn long enough to extract as 42.2 and 52.9 um.
-set xR 18.675
-set yR 15.745
-device rdummy $xR $yR sky130_fd_pr__res_high_po_1p41 l 10.95 nx 4 snake 1 {*}$ring
+# Low-pass resistor
+# A snake avoids the extra heads of series segments. Magic extracts a snake
+# 0.91 um short per bend at 0.35 um wide, so the legs are drawn long enough
+# to extract as 52.9 um.
 set xF 10.065
 set yF 27.775
 device rfilter $xF $yF sky130_fd_pr__res_high_po_0p35 l 11.31 nx 5 snake 1 {*}$ring
 
-set xM 40.295
+set xM 32.0
 set yM 21.2
 device cfilter $xM $yM sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+
+# Ripple path of the low-pass capacitor
+# The capacitor's plate takes vdd through xrr and xcr, whose time constant
+# matches the pole of vfs, so that vfr_lp lags the supply as vfs does.
+set yCr 0.4
+device cripple $xM $yCr sky130_fd_pr__cap_mim_m3_1 w 10 l 9.4
+set xRr -10.5
+set yRr 29.1
+device rripple $xRr $yRr sky130_fd_pr__res_high_po_1p41 l $lRipple {*}$ring
 
 # vss spine and rails
 set xSpine -14.5
@@ -136,8 +143,6 @@ rect m1 $xSpine [expr {$yC - 3.4}] 6.275 [expr {$yC - 3.17}]
 rect m1 $xSpine [expr {$yC + 3.17}] 6.275 [expr {$yC + 3.4}]
 
 # side rings to the sink rails
-rect m1 12.875 [expr {$yS - 2.9}] 15.0 [expr {$yS - 2.67}]
-rect m1 14.6 [expr {$yS - 2.9}] 15.0 [expr {$yR - 7.265}]
 rect m1 9.815 [expr {$yS + 2.67}] 10.315 [expr {$yF - 6.105}]
 
 # MOS dummies tied to vss
@@ -196,7 +201,7 @@ track -14.0 [expr {$xB + 0.575}] [expr {$yS - 2.275}]
 
 # Sink drains and sources
 track -7.44 7.44 [expr {$yS + 1.5}]
-track -3.14 [expr {$xR - 2.835 + 0.2}] [expr {$yS + 0.5}]
+track -3.14 16.04 [expr {$yS + 0.5}]
 track -3.93 3.93 [expr {$yS - 0.5}]
 track -8.23 8.23 [expr {$yS - 1.5}]
 foreach k {1 2 3 4} {
@@ -282,19 +287,32 @@ riser 0.5 [expr {$yS + 0.3}] [expr {$yC - 0.35}]
 via2 0.5 [expr {$yS + 0.5}]
 via2 0.5 [expr {$yC - 0.55}]
 
-# Dummy shunt ends
-set yEnd [expr {$yR - 6.815}]
-foreach x [list [expr {$xR - 3.54}] [expr {$xR + 2.13}]] {
-    contact $x $yEnd [expr {$x + 1.41}] [expr {$yEnd + 2.16}]
-}
-via1 [expr {$xR - 2.835}] [expr {$yS + 0.5}]
-rect m1 [expr {$xR + 2.435}] [expr {$yR - 7.4}] [expr {$xR + 3.235}] [expr {$yEnd + 1.0}]
+# Ripple resistor, vdd below and the capacitor plates above
+rect m2 [expr {$xRr - 0.2}] [expr {$yVdd - 0.2}] -7.7 [expr {$yVdd + 0.2}]
+rect m2 [expr {$xRr - 0.2}] [expr {$yVdd - 0.2}] [expr {$xRr + 0.2}] [expr {$yRr - 1.6}]
+via1 $xRr [expr {$yRr - 1.8}]
+set y [expr {$yRr + 1.75}]
+via1 $xRr $y
+via2 $xRr $y
+rect m3 [expr {$xRr - 0.2}] [expr {$y - 0.2}] -7.3 [expr {$y + 0.2}]
+rect m1 [expr {$xSpine + 0.5}] [expr {$yRr + 3.28}] [expr {$xRr - 1.0}] [expr {$yRr + 3.51}]
 
-# MIM bottom plate to vss
-set y [expr {$yR + 7.38}]
-via1 21.5 $y
-via2 21.5 $y
-rect m3 21.3 [expr {$y - 0.2}] [expr {$xM - 15.8}] [expr {$y + 0.2}]
+# Over the top of the cell to both bottom plates
+set yTop 38.0
+riser -7.5 [expr {$yRr + 1.55}] $yTop
+rect m3 -7.7 [expr {$yTop - 0.4}] $xM $yTop
+rect m3 [expr {$xM - 0.3}] 35.5 [expr {$xM + 0.3}] $yTop
+rect m3 [expr {$xM - 1.0}] [expr {$yCr + 4.6}] [expr {$xM + 1.0}] [expr {$yM - 14.9}]
+
+# Ripple capacitor's top plate to vss
+set x [expr {$xM - 8.2}]
+set y [expr {$yCr - 3.4}]
+via1 $x $y
+via2 $x $y
+via3 $x $y
+rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xM - 4.5}] [expr {$y + 0.2}]
+rect m1 [expr {$x - 0.13}] [expr {$yD - $hDegen - 2.76}] [expr {$x + 0.13}] $y
+rect m1 5.97 [expr {$yD - $hDegen - 2.76}] [expr {$x + 0.13}] [expr {$yD - $hDegen - 2.53}]
 
 # Low-pass resistor ends
 set x [expr {$xF - 1.835}]
@@ -313,11 +331,11 @@ rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xM - 15.0}] [expr {$y + 0.2}
 pin vss metal1 [expr {$xSpine + 0.5}] 15.0
 pin vdd metal2 -7.5 $yVdd
 pin pd metal3 -0.5 13.3
-pin vinr metal2 [expr {$xR - 4.0}] [expr {$yS + 0.5}]
+pin vinr metal2 14.675 [expr {$yS + 0.5}]
 pin vcg metal3 $xVcg $yC
 pin vsink metal2 -13.8 [expr {$yS - 2.275}]
 pin vfs metal3 [column 1.89 4] 21.4
-pin vfr_lp metal4 20.0 [expr {$yF + 4.575}]
+pin vfr_lp metal4 14.0 [expr {$yF + 4.575}]
 
 gds write build/gds/rx_pair.gds
 quit -noprompt
