@@ -5,6 +5,9 @@
 * a low switch gate (sKb) steers the bit into vins, the other switch dumps it
 * The switches run near |Vth| of 1 V when cold, so bit 5 and the pedestal get 4x width
 * to keep 0.15 V more across their units.
+* The kit's corner Vth shift scales with 1/w of the whole instance, so at ss and ff a merged
+* bit here is about 2% off the same units drawn as single fingers. Bit weights are judged
+* on the layout.
 xu5 n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=6 nf=32 ad=2.32 as=2.4 pd=35.28 ps=36.4
 xon5 n5 s5b vins vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 xoff5 n5 s5 vss vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
@@ -35,9 +38,4 @@ xup np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=6 nf=31 ad=2.32 as=2.32 pd=3
 xuph np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * always-on switch matches the steered units' drain voltage
 xonp np vss vinr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
-
-* estimated wire loads
-cw1 vins vss 15f
-cw2 vinr vss 15f
-cw3 vbp vss 30f
 .ends
