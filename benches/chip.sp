@@ -18,7 +18,7 @@ isteady pd 0 PWL(0 0 {lit_start} 0 {lit_start+0.5n} 20u {lit_start+200n} 20u {li
 .control
 set num_threads=1
 save v(outp) v(outn) v(cal_done) v(xchip.search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) vdd#branch @ilight[current]
-tran 0.1n 4.39u
+tran 0.5n 4.39u
 
 let vdiff = v(outp) - v(outn)
 meas tran done_at when v(cal_done)=$&half_supply rise=1

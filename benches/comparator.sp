@@ -71,7 +71,7 @@ foreach preset -20m 20m
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
     alter vtrial dc = $mid
-    tran 5p 35.05n 0 20p
+    tran 5p 35.05n 0 100p
     let qv = v(q)[length(v(q)) - 1] - v(vddc)[0]/2
     if qv > 0
       set hi = $mid
@@ -92,7 +92,7 @@ set hyst = "$&hyst"
 * clocked run about the threshold
 alter vmode dc = 0
 alter vcenter dc = $offset
-tran 5p 340n 0 20p
+tran 5p 340n 0 100p
 linearize
 let dt = 5p
 let hv = v(vddc)[0]/2

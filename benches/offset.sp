@@ -1,15 +1,25 @@
-Kakrel offset: power-up, reset and calibration
-.include $ROOT/benches/powerup.inc
+Kakrel offset: reset and calibration from the operating point
+.param release = 0.3u
+.param period = 20n
+
+* The supply and bench current are up from the operating point, where reset holds
+* the logic. Its first output, 1 ns in, sets the reset code, and the bias filters
+* have settled well before the settle wait ends.
+vdd vdd 0 {vdd}
+ib 0 ibsrc 20u
+
+.include $ROOT/benches/calibration.inc
 
 * code 100000 at the end of the settle wait, and after the replica low-pass has settled on the final code
 .csparam before_at={release+34*period}
 .csparam after_at={release+90*period}
 .csparam half_supply={vdd/2}
+.csparam stop_at={release+92*period}
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(cal_done) v(xchip.search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 0.1n 3.05u
+tran 1n $&stop_at
 let vdiff = v(outp) - v(outn)
 meas tran before_v find vdiff at=$&before_at
 meas tran after_v find vdiff at=$&after_at

@@ -1,39 +1,9 @@
-* Power-up and calibration stimulus shared by the offset and chip testbenches
-.include $ROOT/cells/kakrel_analog.spice
-.include $ROOT/cells/kakrel_logic.spice
-.include $ROOT/cells/kakrel_chip.spice
-
+* Supply ramp and release after power-up, for the chip testbench
 .param ramp = 100n
 .param release = 1.2u
 .param period = 20n
 
-* supply ramp
 vdd vdd 0 PWL(0 0 {ramp} {vdd})
-
-* bench bias current
 ib 0 ibsrc PWL(0 0 {ramp} 20u)
-ribp ibsrc 0 100meg
-ribs ibsrc ibias 1k
-cib ibias 0 2p
 
-* 50 MHz bench clock and reset, 100 ps edges through 50 Ohm
-vclk clksrc 0 PULSE(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-rclk clksrc clk 50
-vrst rstsrc 0 PWL(0 0 {release} 0 {release+100p} {vdd})
-rrst rstsrc rst_n 50
-
-xchip vdd 0 pd ibias clk rst_n outp outn t5 t4 t3 t2 t1 t0 cal_done kakrel_chip
-
-* bench photodiode, dark unless the deck adds light
-cpd pd 0 300f
-rpd pd 0 10k
-
-cloadp outp 0 100f
-cloadn outn 0 100f
-ctrim5 t5 0 1p
-ctrim4 t4 0 1p
-ctrim3 t3 0 1p
-ctrim2 t2 0 1p
-ctrim1 t1 0 1p
-ctrim0 t0 0 1p
-cdone cal_done 0 1p
+.include $ROOT/benches/calibration.inc
