@@ -8,17 +8,16 @@ from pathlib import Path
 
 # Instance paths as 'show' prints them, cut to 21 characters, so only the
 # hierarchy above each device is matched. Extracted cells rename their devices.
-SIGNAL_PATH = ("m.xdut.xrx.", "m.xdut.xdac.xu")
-POST_AMPLIFIER = ("m.xdut.xpa1.", "m.xdut.xpa2.")
+ANALOG_PATHS = ("m.xdut.xbias.", "m.xdut.xrx.", "m.xdut.xdac.", "m.xdut.xpa1.", "m.xdut.xpa2.")
 
-# The post-amplifier limits softly with 20 uA of steady light, so it is held dark only.
 CONDITIONS = {
-    "dark": ("saturation_dark.txt", SIGNAL_PATH + POST_AMPLIFIER),
-    "lit": ("saturation_lit.txt", SIGNAL_PATH),
+    "dark": "saturation_dark.txt",
+    "lit": "saturation_lit.txt",
 }
 
-# dummies and off devices carry leakage only
-MIN_CURRENT = 1e-6
+# Dummies and off devices carry leakage only. A drawn DAC unit carries 0.4 uA
+# and the half-step unit 0.2 uA.
+MIN_CURRENT = 1e-7
 
 
 class ShowError(Exception):
@@ -80,11 +79,11 @@ def main():
         raise ShowError("SIGNOFF_DIR is not set")
 
     results = {}
-    for condition, (file_name, prefixes) in CONDITIONS.items():
+    for condition, file_name in CONDITIONS.items():
         path = Path(folder) / file_name
         if not path.is_file():
             raise ShowError(f"{path} is missing")
-        results[condition] = least_margin(read_show(path.read_text()), prefixes)
+        results[condition] = least_margin(read_show(path.read_text()), ANALOG_PATHS)
 
     for condition, (margin, device) in results.items():
         print(f"least saturation margin {condition}: {margin * 1e3:.1f} mV in {device}")

@@ -43,7 +43,7 @@ def margin(device):
     return abs(device[1]) - device[2]
 
 
-def least(table, prefixes=ac_post.SIGNAL_PATH + ac_post.POST_AMPLIFIER):
+def least(table, prefixes=ac_post.ANALOG_PATHS):
     return ac_post.least_margin(ac_post.read_show(table), prefixes)
 
 
@@ -89,21 +89,30 @@ def test_negative_vds_is_not_a_lower_margin():
     assert least(show_table([pmos, RX_INPUT]))[1] == RX_INPUT[0]
 
 
-@pytest.mark.parametrize("current", [5e-7, -5e-7, 1e-12, 0.0])
+@pytest.mark.parametrize("current", [5e-8, -5e-8, 1e-12, 0.0])
 def test_dummies_and_off_devices_are_left_out(current):
     off = ("m.xdut.xrx.xmskr.msky", 0.14, 0.13, current)
     assert least(show_table([RX_CASCODE, off, RX_INPUT])) == (
         pytest.approx(margin(RX_INPUT)), RX_INPUT[0])
 
 
-def test_unit_just_above_one_microampere_counts():
-    unit = ("m.xdut.xdac.xu2.msky1", 0.40, 0.325777, 1.56347e-06)
+def test_half_step_unit_counts():
+    unit = ("m.xdut.xdac.x97.msky1", 0.40, 0.325777, 1.9e-07)
     assert least(show_table([RX_INPUT, unit])) == (pytest.approx(0.074223), unit[0])
 
 
+@pytest.mark.parametrize("device", [
+    ("m.xdut.xbias.xmp2.msk", -0.38, 0.3, -1.9e-5),
+    ("m.xdut.xbias.x12.msky1", 0.21, 0.13, 4.3e-5),
+    ("m.xdut.xdac.xon5.msky", -0.44, 0.36, -1.25e-5),
+    ("m.xdut.xpa2.xm1.msky1", 0.15, 0.07, 4.7e-4),
+])
+def test_bias_switches_and_post_amplifiers_count(device):
+    assert least(show_table([RX_CASCODE, device, RX_INPUT])) == (
+        pytest.approx(margin(device)), device[0])
+
+
 @pytest.mark.parametrize("name", [
-    "m.xdut.xbias.xmcg.msk",
-    "m.xdut.xdac.xonp.msky",
     "m.xdut.xcmp.xm1.msky1",
     "m.xdut.xif.xmpc2.msky",
     "m.xdut.xpa3.xm1.msky1",
@@ -115,8 +124,9 @@ def test_devices_outside_the_paths_are_left_out(name):
 
 def test_no_conducting_device_fails():
     off = ("m.xdut.xrx.xmskr.msky", 0.24, 0.13, 1e-10)
+    comparator = ("m.xdut.xcmp.xm1.msky1", 0.2, 0.1, 1e-5)
     with pytest.raises(ac_post.ShowError, match="no conducting device"):
-        least(show_table([off, BIAS]))
+        least(show_table([off, comparator]))
 
 
 # Bad tables
@@ -191,17 +201,17 @@ def test_script_takes_the_lower_condition(tmp_path, dark_lower):
     assert printed["sat_margin_mv"] == pytest.approx(70.0, abs=1e-3)
 
 
-def test_post_amplifier_counts_only_in_the_dark(tmp_path):
-    # the post-amplifiers sit lower than the receiver
-    pa1 = ("m.xdut.xpa1.xm1.msky1", 0.10, 0.06, 1.5e-4)
+def test_post_amplifier_and_bias_count_dark_and_lit(tmp_path):
     pa2 = ("m.xdut.xpa2.xt1.msky1", 0.17, 0.134213, 1.8e-4)
-    write_tables(tmp_path, [pa2, RX_INPUT, RX_CASCODE], [RX_INPUT, pa1, pa2, RX_CASCODE])
+    bias = ("m.xdut.xbias.xmp2.msk", -0.35, 0.30, -1.9e-5)
+    write_tables(tmp_path, [pa2, RX_INPUT, RX_CASCODE], [RX_INPUT, bias, RX_CASCODE])
     run = run_script(tmp_path)
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
     assert printed["sat_margin_dark_mv"] == pytest.approx(35.787, abs=1e-3)
-    assert printed["sat_margin_lit_mv"] == pytest.approx(113.742, abs=1e-3)
+    assert printed["sat_margin_lit_mv"] == pytest.approx(50.0, abs=1e-3)
     assert run.stdout.splitlines()[0].endswith("in m.xdut.xpa2.xt1.msky1")
+    assert run.stdout.splitlines()[1].endswith("in m.xdut.xbias.xmp2.msk")
 
 
 def assert_fails(run, message):
@@ -237,5 +247,7 @@ def test_script_fails_on_garbled_table(tmp_path, condition, damage, message):
 
 
 def test_script_fails_when_a_condition_has_no_conducting_device(tmp_path):
-    write_tables(tmp_path, [RX_INPUT], [PA1_LOAD, BIAS])
+    comparator = ("m.xdut.xcmp.xm1.msky1", 0.2, 0.1, 1e-5)
+    clock = ("m.xdut.xif.x3.msky1", 0.2, 0.1, 1e-5)
+    write_tables(tmp_path, [RX_INPUT], [comparator, clock])
     assert_fails(run_script(tmp_path), "no conducting device")
