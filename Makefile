@@ -8,9 +8,24 @@ include mk/flow.mk
 SIGNOFF_CONFIG := signoff/kakrel.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stimulus test signoff check chip plots datasheet crossings clean
+.PHONY: all setup stimulus test signoff check chip plots datasheet crossings clean
 
-all: logic layout stimulus
+all: setup logic layout stimulus
+
+# Python packages of the scripts and tests, and the Debian tools that the flow
+# and the planted faults call, installed once for each change of requirements.txt
+SETUP_STAMP := build/setup.stamp
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@if ! command -v patch > /dev/null || [ ! -x /usr/bin/time ] || ! /usr/bin/python3 -c "import yaml" 2> /dev/null; then \
+		command -v apt-get > /dev/null || { echo "setup: install patch, time and python3-yaml" >&2; exit 1; }; \
+		DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch time python3-yaml > /dev/null; \
+	fi
+	@mkdir -p $(dir $@)
+	touch $@
 
 # The PRBS7 light source is generated and committed, so only its freshness is checked.
 stimulus:
