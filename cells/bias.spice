@@ -41,11 +41,6 @@ xmcg vcgr vcgr vsr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xrsr2 vsr vss vss sky130_fd_pr__res_high_po w=1.41 l=92
 * 5 kOhm and about 5 pF, so vcg noise does not reach the diode capacitance
 xrcg vcgr vcg vss sky130_fd_pr__res_high_po w=0.35 l=4.63
+* drawn as four 25 um units, because the kit's MIM stops at 30 um
 xccg vcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* estimated wire loads
-cw1 ibias vss 20f
-cw2 vbp vss 20f
-cw3 vcg vss 20f
-cw4 vsink vss 20f
 .ends
