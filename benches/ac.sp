@@ -72,6 +72,7 @@ let pole_pa2_mhz = pole_pa2_hz / 1e6
 let gain_pa1 = stage_pa1_low
 let gain_pa2 = stage_pa2_low
 print zt_kohm bw_mhz zt_cpd_spread_pct
-print pole_in_mhz pole_fe_mhz pole_pa1_mhz pole_pa2_mhz gain_pa1 gain_pa2
+let trim_code = code
+print pole_in_mhz pole_fe_mhz pole_pa1_mhz pole_pa2_mhz gain_pa1 gain_pa2 trim_code
 .endc
 .end
