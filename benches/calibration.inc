@@ -18,8 +18,9 @@ cib ibias 0 2p
 xchip vdd 0 pd ibias clk rst_n outp outn t5 t4 t3 t2 t1 t0 cal_done kakrel_chip
 
 * bench photodiode, dark unless the deck adds light
+.param rshunt = 10k
 cpd pd 0 300f
-rpd pd 0 10k
+rpd pd 0 {rshunt}
 
 cloadp outp 0 100f
 cloadn outn 0 100f
