@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import calibration, corners, receiver  # noqa: E402
 
-DRAWS = 10_000
+DRAWS = 100_000
 SEED = 11
 SAMPLES = 16
 TRIMMED_LIMIT = 20e-3
@@ -25,6 +25,9 @@ PICTURE = ROOT / "doc" / "model_yield_tt.png"
 
 MISMATCH_OUT = corners.OUTPUT / "tt_mismatch"
 COMPARATOR_OUT = corners.OUTPUT / "comparator"
+
+
+COVERAGE_SIGMAS = 4.5
 
 
 class Spread(NamedTuple):
@@ -64,6 +67,24 @@ def gain_offset_correlation(samples):
     bits = np.array([sample.bit_currents for sample in samples]).sum(axis=1)
     offsets = np.array([sample.offset_current for sample in samples])
     return np.corrcoef(bits, offsets)[0, 1]
+
+
+def coverage(parameters, spread):
+    """Reach of the trim range beyond the systematic offset, each way, in sigmas.
+
+    Code 63 cancels offsets up to the DAC's full current less the pedestal, and
+    code 0 down to minus the pedestal. The DAC's common factor scales that reach,
+    so its spread adds to the offset's own in each direction.
+    """
+    above = sum(parameters.bit_currents) - parameters.pedestal_current
+    below = parameters.pedestal_current
+
+    def sigmas(reach, distance):
+        return distance / math.hypot(spread.offset_current, spread.dac_gain * reach)
+
+    return (above, below,
+            sigmas(above, above - parameters.offset_current),
+            sigmas(below, below + parameters.offset_current))
 
 
 def draw(parameters, spread, count, rng):
@@ -174,8 +195,30 @@ def write_record(rows, spread, correlation, failures, revision):
             lines.append(f"| {corner} | failed | | | | | | | |")
     lines += [
         "",
-        f"A corner with no failure in {DRAWS} draws has a failure rate below {3 / DRAWS:.2%} with "
+        f"A corner with no failure in {DRAWS} draws has a failure rate below {3 / DRAWS:.3%} with "
         "95% confidence. The trajectory of the first draws at tt is in model_yield_tt.png.",
+        "",
+        "## Coverage of the trim range",
+        "",
+        "The draws above cannot show the tails, so the coverage is worked out from the model's "
+        "parameters at each corner: the trim range reaches from minus the pedestal (code 0) to the "
+        "DAC's full current less the pedestal (code 63), and the distance from the systematic "
+        "offset to each end is divided by the offset sigma, with the spread of the DAC's common "
+        "factor over that reach added in quadrature. The range must cover "
+        f"{COVERAGE_SIGMAS:g} sigma each way.",
+        "",
+        "| Corner | Offset before trim (uA) | Reach above (uA) | Reach below (uA) | "
+        "Sigmas above | Sigmas below | Covered |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, (parameters, _) in rows.items():
+        above, below, sigmas_above, sigmas_below = coverage(parameters, spread)
+        covered = "yes" if min(sigmas_above, sigmas_below) >= COVERAGE_SIGMAS else "no"
+        lines.append(
+            f"| {corner} | {round(parameters.offset_current * 1e6, 2) + 0.0:+.2f} | "
+            f"{above * 1e6:.2f} | {below * 1e6:.2f} | {sigmas_above:.2f} | {sigmas_below:.2f} | "
+            f"{covered} |")
+    lines += [
         "",
         "## What the yield leaves out",
         "",
