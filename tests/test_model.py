@@ -451,3 +451,25 @@ def test_yield_spread_separates_the_common_dac_factor():
     samples[0].bit_currents = tuple(IDEAL_BITS * gains[0] + np.r_[0.02 * UNIT, 0, 0, 0, 0, 0])
     _, _, unit, _, _ = trim_yield.sample_spread(samples)
     assert 0.003 < unit < 0.006
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_coverage_counts_sigmas_to_each_end(sign):
+    from types import SimpleNamespace
+
+    from model import trim_yield
+
+    parameters = SimpleNamespace(bit_currents=tuple(IDEAL_BITS), pedestal_current=PEDESTAL,
+                                 offset_current=sign * 5e-6)
+    spread = SimpleNamespace(offset_current=1.6e-6, dac_gain=0.0)
+    above, below, sigmas_above, sigmas_below = trim_yield.coverage(parameters, spread)
+    assert above == pytest.approx(31.5 * UNIT)
+    assert below == pytest.approx(31.5 * UNIT)
+    near, far = (12.6e-6 - 5e-6) / 1.6e-6, (12.6e-6 + 5e-6) / 1.6e-6
+    assert (sigmas_above, sigmas_below) == pytest.approx((near, far) if sign > 0 else (far, near))
+
+    # the DAC's common spread over a reach of 12.6 uA adds in quadrature
+    spread.dac_gain = 0.1
+    _, _, sigmas_above, _ = trim_yield.coverage(parameters, spread)
+    expected = (12.6e-6 - sign * 5e-6) / math.hypot(1.6e-6, 1.26e-6)
+    assert sigmas_above == pytest.approx(expected)
