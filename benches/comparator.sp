@@ -36,6 +36,9 @@ Cn noden 0 100f
 Vmp nodep inp 0
 Vmn noden inn 0
 
+* The clock gate's schematic is read in for configurations that do not list cal_if.
+* One that lists it drops this copy.
+.include $ROOT/cells/cal_if.spice
 Xif vddi 0 clk cmp_en trim trim trim trim trim trim trim ck s5 s5b s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b hs hsb cal_if
 Xcmp vddc vssc inp inn ck q qb comparator
 

@@ -1,6 +1,6 @@
 # Drawn cells: one Magic script each writes build/gds/CELL.gds
 
-LAYOUT_CELLS := rx_pair postamp1 postamp2 trim_dac cal_if bias
+LAYOUT_CELLS := rx_pair postamp1 postamp2 trim_dac cal_if bias comparator
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
