@@ -8,7 +8,7 @@ include mk/flow.mk
 SIGNOFF_CONFIG := signoff/kakrel.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup stimulus test signoff check chip plots datasheet crossings clean
+.PHONY: all setup stimulus test signoff check chip plots datasheet crossings records clean
 
 all: setup logic layout stimulus
 
@@ -51,6 +51,10 @@ clean:
 # each block's shortest testbench at the crossings of the ranges, outside CI
 crossings: all
 	python3 crossings/run.py
+
+# overload, supply ripple during data and bench shunt spread, outside CI
+records: all
+	python3 records/records.py
 
 # datasheet plots from the last sign-off run, and the drawn cells
 plots: layout-plots
