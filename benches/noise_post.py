@@ -7,7 +7,8 @@ from collections import defaultdict
 
 PART_SUFFIXES = (".1overf", ".id", "_thermal", "_1overf", ".rd", ".rs", ".rg", ".igs", ".igd", ".igb", ".ibs", ".ibd",
                  ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb")
-VCG_STACK = ("xbias.xmp2", "xbias.xmcg", "xbias.xrsr2", "xbias.xrcg")
+# Extraction renames the bias cell's devices, so the cell is summed as a whole.
+BIAS_CELL = "xbias."
 
 
 class NoiseReportError(Exception):
@@ -82,9 +83,9 @@ def main():
     for instance, value in ranked[:10]:
         print(f"  {instance:<24s} {value:6.1f} nA")
 
-    # vcg stack, listed even when small
-    stack = sum(value ** 2 for instance, value in referred.items() if instance.startswith(VCG_STACK)) ** 0.5
-    print(f"  {'vcg stack':<24s} {stack:6.1f} nA")
+    # bias cell, listed even when small
+    bias = sum(value ** 2 for instance, value in referred.items() if instance.startswith(BIAS_CELL)) ** 0.5
+    print(f"  {'bias cell':<24s} {bias:6.1f} nA")
 
 
 if __name__ == "__main__":

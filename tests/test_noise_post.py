@@ -101,12 +101,12 @@ def test_every_part_of_a_device_is_left_out():
                                     "xbias.xmp2": 30.0, "xbias.xmb0": 20.0})
 
 
-def test_vcg_stack_adds_in_power(tmp_path):
+def test_bias_cell_adds_in_power(tmp_path):
     run = run_script(write_folder(tmp_path, STACK_REPORT, "in_rms_na = 1.0e+02\n"))
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert [line.split()[0] for line in lines[1:5]] == ["xrx.xrls", "xbias.xrcg", "xbias.xmp2", "xbias.xmb0"]
-    assert lines[-1].split() == ["vcg", "stack", "50.0", "nA"]
+    assert lines[-1].split() == ["bias", "cell", "53.9", "nA"]
 
 
 @pytest.mark.parametrize("report", [
@@ -153,7 +153,7 @@ def test_script_prints_the_list(tmp_path):
     assert "60.0 nA" in lines[0]
     assert lines[1].split() == ["xrx.xrls", "48.0", "nA"]
     assert lines[2].split() == ["xrx.xmsks", "36.0", "nA"]
-    assert lines[-1].split() == ["vcg", "stack", "0.0", "nA"]
+    assert lines[-1].split() == ["bias", "cell", "0.0", "nA"]
 
 
 def test_script_fails_on_missing_file(tmp_path):
