@@ -124,7 +124,7 @@ device cfilter $xM $yM sky130_fd_pr__cap_mim_m3_1 w 30 l 30
 # Ripple path of the low-pass capacitor
 # The capacitor's plate takes vdd through xrr and xcr, whose time constant
 # matches the pole of vfs, so that vfr_lp lags the supply as vfs does.
-set yCr 0.4
+set yCr -0.4
 device cripple $xM $yCr sky130_fd_pr__cap_mim_m3_1 w 10 l 9.4
 set xRr -10.5
 set yRr 29.1
@@ -302,7 +302,12 @@ set yTop 38.0
 riser -7.5 [expr {$yRr + 1.55}] $yTop
 rect m3 -7.7 [expr {$yTop - 0.4}] $xM $yTop
 rect m3 [expr {$xM - 0.3}] 35.5 [expr {$xM + 0.3}] $yTop
-rect m3 [expr {$xM - 1.0}] [expr {$yCr + 4.6}] [expr {$xM + 1.0}] [expr {$yM - 14.9}]
+
+# The two bottom plates must stand 1.2 um apart in metal3, so they are joined
+# in metal4 from the contact strips on their right edges.
+set y [expr {$yCr + 4.9}]
+rect m4 [expr {$xM + 5.45}] [expr {$y - 0.2}] [expr {$xM + 15.87}] [expr {$y + 0.2}]
+rect m4 [expr {$xM + 15.47}] [expr {$y - 0.2}] [expr {$xM + 15.87}] [expr {$yM - 14.0}]
 
 # Ripple capacitor's top plate to vss
 set x [expr {$xM - 8.2}]
