@@ -26,9 +26,13 @@ FIT_HIGHEST_HZ = 400e6
 
 NOISE_BAND_HZ = (1e4, 1e10)
 
+# Each DAC current is read at the switch that steers it into the receiver, found by its
+# gate and the input it feeds, because extraction renames devices and may split one into
+# fingers.
 DEVICE = "@m.xdut.xdac.{}.msky130_fd_pr__pfet_01v8[id]"
-SWITCHES = [f"xon{bit}" for bit in range(receiver.DAC_BITS)] + ["xonh", "xonp"]
-DAC_NAMES = [f"dac_bit{bit}" for bit in range(receiver.DAC_BITS)] + ["dac_half", "dac_pedestal"]
+SWITCH_NETS = {f"dac_bit{bit}": (f"s{bit}b", "vins") for bit in range(receiver.DAC_BITS)}
+SWITCH_NETS.update({"dac_half": ("hsb", "vinr"), "dac_pedestal": ("vss", "vinr")})
+DAC_NAMES = list(SWITCH_NETS)
 SCALARS = (["code", "offset_before", "offset_after", "zt_dc", "noise_out", "diode_capacitance",
             "shunt_resistance"] + DAC_NAMES)
 
@@ -45,10 +49,37 @@ class BenchError(Exception):
 
 # Deck
 
-def deck_text(header, netlist, receiver_copy):
+def dac_switches(netlist_text):
+    """Instances of trim_dac's steering switches, by the current they pass."""
+    instances, inside = [], False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "trim_dac"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(fields) > 5 and "pfet" in fields[5].lower():
+            instances.append([field.lower() for field in fields[:5]])
+    if not instances:
+        raise BenchError("the netlist holds no trim_dac with PMOS devices")
+    switches = {}
+    for name, (gate, feeds) in SWITCH_NETS.items():
+        found = [instance for instance, drain, gate_net, source, _ in instances
+                 if gate_net == gate and feeds in (drain, source)]
+        if not found:
+            raise BenchError(f"no trim_dac switch with its gate on {gate} feeds {feeds}")
+        switches[name] = found
+    return switches
+
+
+def deck_text(header, netlist, receiver_copy, switches):
     declared = "\n".join(f"let {name} = 0" for name in SCALARS)
-    dac_ids = "\n".join(f"let {name} = abs({DEVICE.format(switch)})"
-                        for name, switch in zip(DAC_NAMES, SWITCHES))
+    dac_ids = "\n".join(
+        f"let {name} = " + " + ".join(f"abs({DEVICE.format(instance)})" for instance in switches[name])
+        for name in DAC_NAMES)
     every_bit_on = "\n".join(f"alter vt{bit} dc = high" for bit in range(receiver.DAC_BITS))
     low, high = NOISE_BAND_HZ
     return f"""Kakrel model: trim search, chain .ac and .noise, trim DAC currents
@@ -104,7 +135,8 @@ def write_deck(folder, header, netlist):
     # ngspice does not expand $ROOT in .include
     (folder / "receiver.inc").write_text(source.replace("$ROOT", str(ROOT)))
     deck = folder / "model.sp"
-    deck.write_text(deck_text(header, netlist, folder / "receiver.inc"))
+    switches = dac_switches(Path(netlist).read_text(errors="replace"))
+    deck.write_text(deck_text(header, netlist, folder / "receiver.inc", switches))
     return deck
 
 

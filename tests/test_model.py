@@ -473,3 +473,42 @@ def test_coverage_counts_sigmas_to_each_end(sign):
     _, _, sigmas_above, _ = trim_yield.coverage(parameters, spread)
     expected = (12.6e-6 - sign * 5e-6) / math.hypot(1.6e-6, 1.26e-6)
     assert sigmas_above == pytest.approx(expected)
+
+
+DAC_NETLIST = """* trim_dac, extracted
+.subckt trim_dac vdd vss vbp vins vinr s5 s5b s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b hs hsb
+X0 n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6
+X1 vins s5b n5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X2 n5 s5b vins vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X3 n5 s5 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+""" + "".join(f"X{10 + bit} n{bit} s{bit}b vins vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+              for bit in range(5)) + """X20 nh hsb vinr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X21 np vss vinr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+X22 vinr vss vdd sky130_fd_pr__res_high_po_1p41 l=2
+.ends
+.subckt other vins s5b
+X9 vins s5b vins vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_dac_switches_found_by_their_nets():
+    switches = bench.dac_switches(DAC_NETLIST)
+    # both fingers of bit 5's switch, drain and source either way round
+    assert switches["dac_bit5"] == ["x1", "x2"]
+    assert switches["dac_bit3"] == ["x13"]
+    assert switches["dac_half"] == ["x20"]
+    assert switches["dac_pedestal"] == ["x21"]
+    deck = bench.deck_text("header.spice", "cells.spice", "receiver.inc", switches)
+    assert ("let dac_bit5 = abs(@m.xdut.xdac.x1.msky130_fd_pr__pfet_01v8[id])"
+            " + abs(@m.xdut.xdac.x2.msky130_fd_pr__pfet_01v8[id])") in deck
+
+
+@pytest.mark.parametrize("damage,message", [
+    (lambda text: text.replace("X21 np vss vinr", "X21 np vss np"), "gate on vss feeds vinr"),
+    (lambda text: text.replace("X11 n1 s1b vins", "X11 n1 s1 vins"), "gate on s1b feeds vins"),
+    (lambda text: text.replace(".subckt trim_dac", ".subckt trim_dac_old"), "no trim_dac"),
+])
+def test_dac_switches_missing_fail(damage, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.dac_switches(damage(DAC_NETLIST))
