@@ -85,9 +85,11 @@ common mode fell by 34 mV (`signoff run signoff/postamp1.toml` and `signoff run 
 first drawings).
 
 The schematics now list the halves, with lengths that include the heads (8.54 um for rx_pair's loads, 4.22 um for
-its degeneration, 4.87 um for postamp1's loads), and the layouts draw exactly those lengths. The dummy shunt and the
-low-pass resistor stay single snakes, drawn 0.53 um (1.41 um wide) and 0.91 um (0.35 um wide) longer per bend,
-because Magic extracts a bend that much short.
+its degeneration, 4.87 um for postamp1's loads), and the layouts draw exactly those lengths. The low-pass resistor
+stays a single snake of five legs, drawn 0.91 um longer per bend because Magic extracts a bend that much short.
+That allowance does not carry over to other snakes. In the bias cell the two-leg snakes at 0.35 um extracted about
+4 um short in all, and those at 1.41 um slightly long, with the length jumping by 0.2 um for a 5 nm change of leg.
+Every snake of the bias cell now has its legs set from `signoff extract`, and all extract within 0.2%.
 
 ## Magic script scale and via enclosures
 
@@ -159,3 +161,76 @@ The first yield record drew every DAC bit with its own full spread of about 3% a
 spread is common to every bit, because the units share one bias, so it is a gain error of the DAC rather than a
 step error, and drawing it bit by bit made up steps of several units at the major carry. The common part and the
 unit mismatch are now drawn apart, from the same 16 mismatch samples, and tt gives 100% over 10,000 draws.
+
+## Half the replica shunt from a sink barely moved the trim code
+
+The plan cut the systematic offset at its source by carrying about half of the replica's shunt current in an NMOS
+sink mirrored from the bench current, so that the dummy resistor's spread would move half as much current. With a
+20 uA sink and the dummy at twice its value the ac testbench's final code moved only from 50 to 49 at ss_hot and
+from 13 to 17 at ff_cold, on the schematic (`signoff sim signoff/kakrel.toml ac --schematic`, in a copy). pd is
+set by the bench current in the replica stack's poly resistor, so it follows the poly too: 0.475 V at ss_hot and
+0.373 V at ff_cold against 0.420 V at tt. The bench's fixed 10 kOhm then draws a current that follows the poly,
+while a dummy resistor at the replica input draws a nearly fixed one, and neither a sink nor a resistor on that
+side can follow pd.
+
+The whole shunt current now comes from a sink in the bias cell, built like the degenerated quarter-sink reference
+at 2.5 times its width with its resistor trimmed so that ss_hot and ff_cold sit equally far from the ends. The
+dummy resistor is gone. What remains is pd's own spread, about 13% of 42 uA, and the extracted chain ends at
+codes 43 at ss_hot and 18 at ff_cold. A lower pd would shrink it further, but the input sinks need the 0.43 V
+(see Input sinks out of saturation when hot).
+
+## Supply ripple at 100 MHz after the capacitor moved to vdd
+
+With the replica low-pass capacitor on vdd the supply testbench still read 9.0 mV at 100 MHz at tt and 10.9 mV at
+ss_cold for 10 mV on vdd, with rx_pair extracted (`signoff sim signoff/kakrel.toml supply`). vfs lags the supply by
+the pole of its load and node capacitance (0.10 rad at 100 MHz), while vfr_lp followed vdd through the capacitor
+with no lag, and the difference is mostly that phase. The capacitor now returns to vdd through 0.5 kOhm and a
+188 fF MIM to vss (xrr and xcr), whose time constant is close to the vfs pole. The 100 MHz ripple fell to 0.6 to
+2.0 mV at the five corners, and the resistor added about 0.5 nA of noise at ss_hot. A small resistor and a large
+capacitor were chosen because the resistor's own noise passes to vfr_lp above the low-pass corner.
+
+## Overload tail comes from postamp1's input, not the bias
+
+After 127 bits of 0 to 50 uA the dark output carries a tail of +10 mV that halves in about 50 ns
+(benches/burst.sp). Holding vcg, vsink, vbp or ibias by a 100 nF bench capacitor in turn left the tail unchanged,
+and vfr itself sits within 0.06 mV of its settled value one bit after the burst while vfr_lp is 0.87 mV high. The
+charge enters at vfr_lp, through the input capacitance of postamp1's device on that side, while the pair is driven
+hard and its common source swings. Doubling the low-pass capacitor at the same time constant halved the tail
+(9.2 to 5.1 mV on the schematic), so the tail scales with the capacitor, but that costs about 900 um2 of MIM. The
+tail is left as it is and stated in the datasheet.
+
+## Noise stretch out of reach with this input stage
+
+The noise testbench at ss_hot ranks the load and sink halves first (14.6 to 14.8 nA each), then the bench shunt
+(14.3 nA), and the bias cell adds 25.4 nA over all its devices, of 56.8 nA in all (every cell extracted). Without
+any bias noise 50.8 nA would remain. One attempt filtered vbp, vsink and vcg four times lower (their resistors four
+times longer), which gave 54.2 nA on the schematic against 57.3 nA before, with the bias cell at 18.9 nA
+(`signoff sim signoff/kakrel.toml noise --corner ss_hot --schematic`, in a copy). It was not kept, because the
+filters would then settle in about 1 us and break the power-up time that the port table promises. The 50 nA
+stretch would need a larger load and sink degeneration, which the headroom at ss_cold does not allow.
+
+## Offset testbench started from the operating point
+
+The offset testbench used to ramp the supply and release reset at 1.2 us, at a 0.1 ns step. It now starts from the
+operating point with reset low, releases it at 0.3 us and runs at a 1 ns step, which cut its CPU time from 30 s to
+8.4 s a run. Over the 16 mismatch samples at tt the final codes were the same and the trimmed offsets agreed to
+2 uV, while the offset before trim differed by up to 1.5 mV. With the operating-point start that figure no longer
+depends on the release time (0.337 to 0.345 mV for a release at 0.3, 0.6 and 1.2 us), so the ramped run had not
+quite settled 1.88 us after power-up.
+
+## Layout work on the remaining cells
+
+- trim_dac: neighbouring units' guard rings overlapped the l = 12 half units off the contact pitch (118 licon.2
+  errors) and full rail contacts collided (144 mcon.2). The half units lost their own rings and the rails are
+  joined through the ring sides. Without a p-tap ring the substrate extracted as a floating node of 310 fF.
+- comparator: a systematic offset of -0.40 to -0.54 mV came from 0.05 fF more clock coupling on one of the two
+  cross-coupling tracks. The tracks now swap levels at the axis and the clock climbs the axis below the latch, and
+  the offset is 0.01 to 0.07 mV. The extracted offset sigma over 16 samples is 1.99 mV against 1.74 mV for the
+  schematic, because Magic extracts every finger as its own device and the kit's mismatch model gives narrow
+  devices more spread (the schematic split into fingers gives 2.34 mV on the same samples). The wiring on dp, dn,
+  sb and rb (about 8 fF each against 2 to 3 fF estimated) moved the decision time at tt from 3.0 to 4.0 ns.
+- cal_if: extraction adds about 50% to the driver delay, mostly about 4 fF of wire on each minimum-size inner net.
+- bias: the kit's MIM generator stops at 30 um, so the 5 pF capacitor is drawn as four 25 um units.
+- In the kit's pfet model the corner shift of the threshold depends on the whole instance width, so a merged
+  schematic device (w=16 nf=32) differs from 32 drawn single fingers by 1.8% of current at ss_hot and ff_hot. The
+  drawn trim DAC is judged on its extracted units.
