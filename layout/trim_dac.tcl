@@ -44,6 +44,12 @@ proc via2v {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # horizontal metal2 track and vertical metal3 line
 proc track {y x1 x2 {half 0.13}} {
     rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.13}] [expr {$y + $half}]
@@ -103,11 +109,50 @@ set map {
 }
 set nets {5 n5 4 n4 3 n3 2 n2 1 n1 0 n0 p np H np h nh}
 
-# Each net has its own metal3 line over the gates of every column that uses
-# it, at a fixed offset within the column.
-set lanes {n5 0 n4 1 n3 2 n2 3 n1 4 n0 5 np 6 nh 7}
+set bus_order {n5 0 n4 1 n3 2 n2 3 n1 4 n0 5 np 6 nh 7}
+
+# active slots, top row first: row, slot, centre, column of the drain, net
+# and whether it holds a half unit
+set slots {}
+for {set r 0} {$r < 14} {incr r} {
+    set i [expr {14 - $r}]
+    set symbols [lindex $map $r]
+    for {set c 0} {$c < 7} {incr c} {
+        set symbol [lindex $symbols $c]
+        set j [expr {$c + 1}]
+        set x [column $j]
+        set long [expr {$symbol in {h H}}]
+        if {$long} {
+            if {[lindex $symbols [expr {$c - 1}]] eq $symbol} {
+                continue
+            }
+            set x [expr {$x + $pitch_x / 2}]
+            incr j
+        }
+        lappend slots [list $i $c $x [row $i] $j [dict get $nets $symbol] $long]
+    }
+}
+
+# Each column has a metal4 line for every net it holds, packed against the
+# drains to keep the metal3 stubs short.
+set used {}
+foreach slot $slots {
+    lassign $slot i c x y j net
+    if {![dict exists $used $j] || $net ni [dict get $used $j]} {
+        dict lappend used $j $net
+    }
+}
 proc lane {j net} {
-    return [expr {[column $j] + ([dict get $::lanes $net] - 3.5) * 0.7}]
+    set k 0
+    foreach name {nh np n0 n1 n2 n3 n4 n5} {
+        if {$name eq $net} {
+            break
+        }
+        if {$name in [dict get $::used $j]} {
+            incr k
+        }
+    }
+    return [expr {[column $j] + 2.45 - 0.7 * $k}]
 }
 
 # The half units get no ring of their own, because a ring around l = 12
@@ -138,56 +183,70 @@ for {set i 0} {$i < 16} {incr i} {
     }
 }
 
-# active units: source to the ring side, gate to the row's vbp track,
-# drain by metal2 to its net's line
+# The bit nodes reach pd, so their wires over the array run above a metal2
+# plate on vss. Each fF from a bit to vdd or vbp puts about 0.33 mV of
+# 100 MHz supply ripple on the output. The plate also gives vbp about 170 fF
+# to vss, which adds some ripple at 1 MHz, but bands cut to the lines let
+# the bits see the gate bars again.
+set shield_top [expr {[row 14] + 0.64}]
+set shield_bottom [expr {[row 0] - 2.75}]
+set ring_right [expr {[column 8] + 5.2}]
+rect metal2 [expr {[column 0] - 3.98}] $shield_bottom [expr {$ring_right + 0.3}] $shield_top
+foreach i {0 7 14} {
+    via1 [expr {$ring_right + 0.085}] [row $i]
+}
+
+# The plate is wide metal2, so it keeps 0.28 um from every pad.
+proc hole {x y} {
+    box [um [expr {$x - 0.42}]] [um [expr {$y - 0.47}]] [um [expr {$x + 0.42}]] [um [expr {$y + 0.47}]]
+    erase metal2
+}
+
+# active units: source to the ring side, gate to the column's vbp strip,
+# drain up through a hole in the shield and by metal3 to its net's line
 set lane_net {}
 set lane_top {}
-for {set r 0} {$r < 14} {incr r} {
-    set i [expr {14 - $r}]
-    set y [row $i]
-    set slots [lindex $map $r]
-    for {set c 0} {$c < 7} {incr c} {
-        set symbol [lindex $slots $c]
-        set net [dict get $nets $symbol]
-        set j [expr {$c + 1}]
-        if {$symbol eq "h" || $symbol eq "H"} {
-            if {[lindex $slots [expr {$c - 1}]] eq $symbol} {
-                continue
-            }
-            set x [expr {[column $j] + $pitch_x / 2}]
-            set reach $pitch_x
-            set stripe 6.145
-            set j [expr {$j + 1}]
-            place unit_${i}_$c $x $y {*}$half
-        } else {
-            set x [column $j]
-            set reach 3.715
-            set stripe 3.145
-            place unit_${i}_$c $x $y {*}$unit
-        }
-        sides $x $y $reach
-        rect metal1 [expr {$x - $reach + 0.115}] [expr {$y - 0.25}] [expr {$x - $stripe + 0.115}] [expr {$y + 0.25}]
-        via1h $x [expr {$y + 0.57}]
-        set drain [expr {$x + $stripe}]
-        set lane [lane $j $net]
-        via1 $drain $y
-        track $y $drain $lane
-        via2 $lane $y
-        if {![dict exists $lane_top $lane] || [dict get $lane_top $lane] < $y} {
-            dict set lane_top $lane $y
-            dict set lane_net $lane $net
-        }
+foreach slot $slots {
+    lassign $slot i c x y j net long
+    if {$long} {
+        set reach $pitch_x
+        set stripe 6.145
+        place unit_${i}_$c $x $y {*}$half
+    } else {
+        set reach 3.715
+        set stripe 3.145
+        place unit_${i}_$c $x $y {*}$unit
+    }
+    sides $x $y $reach
+    rect metal1 [expr {$x - $reach + 0.115}] [expr {$y - 0.25}] [expr {$x - $stripe + 0.115}] [expr {$y + 0.25}]
+    set drain [expr {$x + $stripe}]
+    set lane [lane $j $net]
+    hole $drain $y
+    via1v $drain $y
+    via2v $drain $y
+    rect metal3 [expr {min($drain, $lane)}] [expr {$y - 0.2}] [expr {max($drain, $lane)}] [expr {$y + 0.2}]
+    via3 $lane $y
+    if {![dict exists $lane_top $lane] || [dict get $lane_top $lane] < $y} {
+        dict set lane_top $lane $y
+        dict set lane_net $lane $net
     }
 }
 
-# vbp tracks, one a row, to the spine on the left
+# vbp runs in metal1 down each column, across the gate bars and the ring's
+# li, and leaves over the top dummy row to the spine. The strip sits left of
+# the lines and clears the sources of the half units.
 set spine [expr {[column 0] - 5.0}]
-for {set i 1} {$i < 15} {incr i} {
-    set y [expr {[row $i] + 0.57}]
-    track $y $spine [expr {[column 7] + 0.2}]
-    via2 $spine $y
+set rise [expr {[row 14] + 1.1}]
+set feed [row 15]
+for {set j 1} {$j < 8} {incr j} {
+    set x [expr {[column $j] - 1.9}]
+    rect metal1 [expr {$x - 0.115}] [expr {[row 1] - 0.685}] [expr {$x + 0.115}] [expr {$rise + 0.18}]
+    via1v $x $rise
+    rect metal2 [expr {$x - 0.13}] $rise [expr {$x + 0.13}] $feed
 }
-line $spine [expr {[row 1] + 0.37}] [expr {[row 14] + 0.77}]
+track $feed $spine [expr {[column 7] + 0.13}]
+via2 $spine $feed
+line $spine [expr {[row 1] + 0.37}] [expr {$feed + 0.2}]
 
 # vdd rails over the top and bottom rings
 set left [expr {[column 0] - 3.83}]
@@ -200,9 +259,10 @@ rect metal1 $left [expr {$bottom - 0.115}] $right [expr {$bottom + 0.115}]
 # one nwell under the whole array
 rect nwell [expr {[column 0] - 3.98}] [expr {[row 0] - 1.345}] [expr {[column 8] + 3.98}] [expr {[row 15] + 1.345}]
 
-# bit buses below the array, in lane order
+# Bit buses run below the array, 2 um clear of it, because nearer the bottom
+# vdd rail each bus picks up a few tenths of a fF.
 proc bus {net} {
-    return [expr {$::bottom - 1.1 - 0.6 * [dict get $::lanes $net]}]
+    return [expr {$::bottom - 2.1 - 0.6 * [dict get $::bus_order $net]}]
 }
 
 # Switches sit below the bit buses, each group centred on a gap between
@@ -223,7 +283,8 @@ foreach {net j} $groups {
 
 # lines from the top unit of their net down to the bus
 dict for {lane net} $lane_net {
-    line $lane [expr {[dict get $lane_top $lane] + 0.2}] [expr {[bus $net] - 0.2}]
+    rect metal4 [expr {$lane - 0.15}] [expr {[bus $net] - 0.2}] [expr {$lane + 0.15}] [expr {[dict get $lane_top $lane] + 0.2}]
+    via3 $lane [bus $net]
     via2 $lane [bus $net]
 }
 
@@ -233,6 +294,14 @@ set vins_y [expr {$ring_y - 1.0}]
 set vinr_y [expr {$ring_y - 1.6}]
 set vss_y [expr {$ring_y - 2.2}]
 set switch {sky130_fd_pr__pfet_01v8 l 0.15 nf 1 guard 1 viagl 100 viagr 100}
+
+# riser shield, open round the two wide groups' lower riser pads; it
+# reaches vss through the pedestal switch's gate line
+rect metal3 [expr {[gap 0] - 1.8}] [expr {$ring_y + 1.65}] [expr {[gap 7] + 1.8}] [expr {$ring_y + 2.9}]
+foreach j {0 1} {
+    box [um [expr {[gap $j] - 0.5}]] [um [expr {$ring_y + 1.6}]] [um [expr {[gap $j] + 0.5}]] [um [expr {$ring_y + 2.1}]]
+    erase metal3
+}
 
 proc drop {x y rail} {
     via1v $x $y
@@ -246,9 +315,13 @@ proc pad {x y} {
     rect metal1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
 }
 
+# Risers climb in metal4 over a metal3 plate on vss, which keeps them off
+# the switch rings.
 proc riser {x y net} {
     via2 $x $y
-    line $x $y [bus $net]
+    via3 $x $y
+    rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [bus $net]
+    via3 $x [bus $net]
     via2 $x [bus $net]
 }
 
@@ -334,7 +407,6 @@ proc tap {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
 }
 set ring_left [expr {$spine - 1.2}]
-set ring_right [expr {[column 8] + 5.2}]
 set ring_bottom [expr {$vss_y - 0.9}]
 set ring_top [expr {$top + 1.4}]
 tap $ring_left $ring_bottom [expr {$ring_left + 0.17}] [expr {$ring_top + 0.17}]
