@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup stimulus test signoff check chip plots datasheet crossings records clean
 
-all: setup logic layout stimulus
+all: setup logic layout merged stimulus
 
 # Python packages of the scripts and tests, and the Debian tools that the flow
 # and the planted faults call, installed once for each change of requirements.txt

@@ -24,3 +24,15 @@ layout-plots: $(LAYOUT_PNG)
 
 doc/layout_%.png: build/gds/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+# Extracted netlists with parallel fingers merged, which signoff/kakrel.toml simulates.
+# signoff extract checks each against its schematic first.
+MERGED_NETLISTS := $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+.PHONY: merged
+merged: $(MERGED_NETLISTS)
+
+build/merged/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
