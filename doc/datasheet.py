@@ -17,13 +17,13 @@ END = "<!-- end generated -->"
 
 # what each testbench simulates
 SOURCES = {
-    "ac": "extracted core",
-    "noise": "extracted core",
-    "offset": "extracted core",
-    "chip": "extracted core",
-    "supply": "extracted core",
-    "model": "model against extracted core",
-    "comparator": "schematic",
+    "ac": "extracted chain",
+    "noise": "extracted chain",
+    "offset": "extracted chain",
+    "chip": "extracted chain",
+    "supply": "extracted chain",
+    "model": "model against extracted chain",
+    "comparator": "extracted chain",
     "logic": "RTL",
     "flow": "routed layout",
 }
@@ -45,6 +45,7 @@ STAGES = [
     ("postamp2 output", "pole_pa2_mhz"),
 ]
 RIPPLE = [("1 MHz", "ripple_1mhz_mv"), ("10 MHz", "ripple_10mhz_mv"), ("100 MHz", "ripple_100mhz_mv")]
+CODES = [("final trim code", "trim_code")]
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -205,6 +206,8 @@ def generated(project):
     text += results_table(spec, report)
     text += ["", "### Stage poles (-3 dB of each node-to-node ratio, ac testbench, MHz)", ""]
     text += corner_table(spec, "ac", STAGES, "Node")
+    text += ["", "### Final code of the trim search by operating points (ac testbench)", ""]
+    text += corner_table(spec, "ac", CODES, "Figure")
     text += ["", "### Supply current by block (supply testbench, dark, final trim code, uA)", ""]
     text += corner_table(spec, "supply", BLOCKS, "Block")
     text += ["", "### Differential output for 10 mV of supply ripple (supply testbench, mV)", ""]
