@@ -30,7 +30,7 @@ xcsk vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * a resistor trimmed for the code at ss_hot and ff_cold to sit equally far from
 * the ends, about 42 uA.
 xmsh shunt vsink shh vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xrsh shh vss vss sky130_fd_pr__res_high_po w=1.41 l=18.85
+xrsh shh vss vss sky130_fd_pr__res_high_po w=1.41 l=18.99
 
 * common-gate bias from a replica stack
 xmp2 vcgr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=6 nf=50 ad=3.625 as=3.77 pd=54.5 ps=56.7

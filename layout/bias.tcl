@@ -268,7 +268,7 @@ proc resistor {name x legs length width} {
 set xRsr2 67.505
 resistor rsr2 $xRsr2 6 15.775 1p41
 set xRsh 76.485
-resistor rsh $xRsh 2 9.29 1p41
+resistor rsh $xRsh 2 9.36 1p41
 set xRsr 81.685
 resistor rsr $xRsr 2 20.94 1p41
 set xRsk 85.825
