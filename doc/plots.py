@@ -42,7 +42,7 @@ def transimpedance(run):
     axes.set_xlim(1e5, 3e9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Differential transimpedance, Cpd 300 fF, core extracted")
+    axes.set_title("Differential transimpedance, Cpd 300 fF, every cell extracted")
     save(figure, "transimpedance.png")
 
 
@@ -56,7 +56,7 @@ def noise_density(run):
     axes.set_xlim(1e4, 1e8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Input-referred noise density, .noise, core extracted")
+    axes.set_title("Input-referred noise density, .noise, every cell extracted")
     save(figure, "noise_density.png")
 
 
@@ -80,7 +80,7 @@ def eye(run, corner):
     axes.plot(1e9 * phase[order], 1e3 * vdiff[last_bits][order], ",", alpha=0.5)
     axes.set_xlabel("time in two bit periods (ns)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Eye at {corner}, 0 to 20 uA PRBS7 at 125 Mb/s, core extracted")
+    axes.set_title(f"Eye at {corner}, 0 to 20 uA PRBS7 at 125 Mb/s, every cell extracted")
     axes.grid(True, alpha=0.3)
     save(figure, f"eye_{corner}.png")
 
@@ -100,7 +100,7 @@ def calibration(run, corner="tt"):
     upper.set_ylabel("outp - outn (mV)")
     upper.set_ylim(-300, 300)
     upper.grid(True, alpha=0.3)
-    upper.set_title(f"Calibration at {corner}, chip testbench, core extracted")
+    upper.set_title(f"Calibration at {corner}, chip testbench, every cell extracted")
     lower.step(cycles, code[window], where="post")
     lower.set_ylabel("trim code")
     lower.set_xlabel("clock cycles from cal_done")
