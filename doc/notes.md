@@ -175,8 +175,10 @@ side can follow pd.
 
 The whole shunt current now comes from a sink in the bias cell, built like the degenerated quarter-sink reference
 at 2.5 times its width with its resistor trimmed so that ss_hot and ff_cold sit equally far from the ends. The
-dummy resistor is gone. What remains is pd's own spread, about 13% of 42 uA, and the extracted chain ends at
-codes 43 at ss_hot and 18 at ff_cold. A lower pd would shrink it further, but the input sinks need the 0.43 V
+dummy resistor is gone. What remains is pd's own spread, about 13% of 42 uA. With the first drawing the
+extracted chain ended at codes 43 at ss_hot and 18 at ff_cold, and the model's coverage of the trim range came to
+4.47 sigma below at ff_cold against 4.5. The shunt resistor is now 0.7% longer (18.99 um), which moves the codes to
+44 and 19 and the coverage to at least 4.61 sigma either way (Calibration yield of the model, on commit bc564f1). A lower pd would shrink it further, but the input sinks need the 0.43 V
 (see Input sinks out of saturation when hot).
 
 ## Supply ripple at 100 MHz after the capacitor moved to vdd
