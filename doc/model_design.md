@@ -1,6 +1,6 @@
 # Error and noise model
 
-The model describes the receiver chain by a few numbers that the transistors give at each corner: four real poles with their gains, the offset before trim, the current of every trim DAC bit, and the input-referred noise density. Records that would take hours of transient simulation run on it in seconds, such as PRBS records of more than 100,000 bits and the calibration yield over 10,000 draws. The model is linear and written in numpy and scipy (model/receiver.py, model/calibration.py).
+The model describes the receiver chain by a few numbers that the transistors give at each corner: four real poles with their gains, the offset before trim, the current of every trim DAC bit, and the input-referred noise density. Records that would take hours of transient simulation run on it in seconds, such as PRBS records of more than 100,000 bits and the calibration yield over 100,000 draws. The model is linear and written in numpy and scipy (model/receiver.py, model/calibration.py).
 
 ## Signal path
 
@@ -40,14 +40,14 @@ The model testbench writes one JSON file per corner and sample, model_parameters
 | front_end, postamp1, postamp2 | gain, Hz | node ratios of the .ac |
 | dc_transimpedance_ohm | Ohm | two operating points, 1 uA of light apart, on the trimmed code |
 | offset_current_a | A | output on the trimmed code |
-| bit_currents_a, pedestal_current_a, half_step_current_a | A | switch drain currents, every bit and the half-step cell on |
+| bit_currents_a, pedestal_current_a, half_step_current_a | A | drain currents of the steering switches, found in the netlist by their gate and the input they feed, every bit and the half-step cell on |
 | noise_frequency_hz, noise_density_a_per_rthz | Hz, A/sqrt(Hz) | .noise, 20 points a decade |
 | output_noise_v | V rms | onoise_total of the same .noise |
 | chain_bandwidth_hz | Hz | -3 dB point of v(outp) - v(outn) |
 
 ## Model testbench
 
-The model testbench is one command bench (`python3 model/bench.py`) over every block that cells/kakrel_analog.spice instantiates. It writes its own deck from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and benches/receiver.inc, runs the trim search of benches/trim_search.inc, then the .ac of the chain with its stage nodes, the .noise and the DAC operating points in one ngspice run, fits the parameters and compares the bandwidths. The model_bandwidth row holds bw_error_pct to the specification's 10% at every corner. A corner takes about 5 s.
+The model testbench is one command bench (`python3 model/bench.py`) over every block that cells/kakrel_analog.spice instantiates. It writes its own deck from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and benches/receiver.inc, runs the trim search of benches/trim_search.inc, then the .ac of the chain with its stage nodes, the .noise and the DAC operating points in one ngspice run, fits the parameters and compares the bandwidths. The model_bandwidth row holds bw_error_pct to the specification's 10% at every corner. A corner takes about 10 s of one core with every cell extracted.
 
 | Figure | Meaning |
 |---|---|
@@ -72,7 +72,7 @@ The figures below come from the corner runs of `make model-yield` on commit 51ce
 | ff_hot | 1.44 | 271.0 | 267.2 | 293.8 | 471, 922, 609, 690 | 173 | -4.32 | 20, 21 |
 | ff_cold | 0.28 | 310.2 | 309.3 | 349.8 | 651, 930, 619, 746 | 229 | -7.34 | 13, 13 |
 
-The model is 0.3 to 4% fast at every corner, and its output noise reads 3.5 to 5.5% below that of .noise. At ff_hot the model's search ends one code higher than the transistors', where its trial at code 21 sits 15 uV above zero.
+In the CI run on commit 60ed5e6, with every cell extracted, the model is 0.9 to 5.1% fast at every corner, its output noise reads 3 to 5% below that of .noise, and its search ends on the transistors' code at every corner.
 
 ## Records
 
@@ -80,7 +80,7 @@ Two make targets, outside CI, run the model testbench at the five corners (two r
 
 | Target | Runs | Record | Time with 2 cores |
 |---|---|---|---|
-| make model-prbs | model testbench at five corners; PRBS7 and PRBS15 of at least 100,000 bits each | PRBS records through the model, with eye pictures | 31 s |
-| make model-yield | the same, plus 16 mismatch samples of the model and of the comparator testbench at tt; 10,000 draws per corner | Calibration yield of the model, with a calibration trajectory | 3 min 36 s |
+| make model-prbs | model testbench at five corners; PRBS7 and PRBS15 of at least 100,000 bits each | PRBS records through the model, with eye pictures | 44 s on commit 60ed5e6 (two runs at a time on an 8-core machine) |
+| make model-yield | the same, plus 16 mismatch samples of the model and of the comparator testbench at tt; 100,000 draws per corner and the coverage of the trim range | Calibration yield of the model, with a calibration trajectory | not timed since the whole chain was drawn |
 
 tests/test_model.py checks each equation against a known answer and the parameter file's errors, without ngspice.
