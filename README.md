@@ -5,20 +5,20 @@ photodiode current at its source, so the 300 fF of the diode sees about 0.63 kOh
 A res_high_po load turns the current into a voltage, a matched replica arm gives the reference side, and a
 two-stage degenerated post-amplifier brings the differential transimpedance to about 41 kOhm at tt. At power-up a
 successive-approximation search in SystemVerilog steers a 6-bit current DAC into the input until a StrongARM
-comparator finds the output offset within half a step. The receiver pair and the first post-amplifier stage are
-drawn, and every testbench simulates their extracted netlists.
+comparator finds the output offset within half a step. All seven cells are drawn, and every testbench simulates
+their extracted netlists.
 
 ```
                 vdd                         vdd
                  |                           |
                 RLs                         RLr                       replica arm
                  +--- vfs ---------+         +--- vfr --[Rf]--+-- vfr_lp
-    vcg (MIM) --Mcs                |   vcg --Mcr              |  (MIM)
+    vcg (MIM) --Mcs                |   vcg --Mcr              |  Cf (MIM)
                  |                 |          |               |
   pd o-----------+ <-- trim DAC    |          + vinr <-- pedestal, half-step
-  photodiode     |                 |          |     Rdum 10k
+  photodiode     |                 |          |     shunt sink (bias cell)
   (bench)      sink+Rdeg           |        sink+Rdeg
-                                   |                          |
+                                   |               Cf returns to vdd through Rr, with Cr to vss
                                    +---> postamp1 <-----------+
                                            ---> postamp2 ---> outp, outn (100 fF each)
                                                     |
@@ -31,93 +31,124 @@ drawn, and every testbench simulates their extracted netlists.
 ## Results
 
 The datasheet ([Kakrel photocurrent receiver](doc/datasheet.md)) gives every row at every corner, the plots, the
-supply current and rejection, and the model's long records. Every figure below comes from one CI run (`.ci/run`,
-which makes `make check`) on commit 542658e, copied from build/signoff/kakrel/spec/table.md of that run, and the
-plots are drawn from the same run by `make plots`. All three configurations end in SIGNOFF PASS, and
-signoff/pending is empty. rx_pair and postamp1 are simulated from their extracted layouts (capacitance only).
-bias, trim_dac, postamp2, comparator and cal_if are still schematics with estimated wire loads, which is why
-signoff calls the status of every analog row "on the schematic". The model bandwidth row compares the Python model
-with the transistors at each corner, the logic rows come from RTL simulation, and the slack and violation rows from
-the routed sar_cal.
+supply current and rejection, the overload recovery, the trim range and the model's long records. Every figure
+below comes from one CI run (`.ci/run`, which makes `make check`) on commit 60ed5e6, copied from
+build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`. All eight
+configurations end in SIGNOFF PASS, and signoff/pending is empty. Every cell is simulated from its extracted
+layout (capacitance only), with the fingers of each device merged back into one device as its schematic writes it
+(layout/merge_fingers.py), so signoff reports every analog row as met without qualification. The model bandwidth row
+compares the Python model with the transistors at each corner, the logic rows come from RTL simulation, and the
+slack and violation rows from the routed sar_cal.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential transimpedance at 1 MHz | at least 20 | 27.957 | kOhm | ff_hot | 27.957 | 52.786 | met on the schematic |
-| -3 dB bandwidth of the transimpedance | at least 100 | 214.08 | MHz | ss_hot | 214.08 | 309.3 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 200 | 214.08 | MHz | ss_hot | 214.08 | 309.3 | met on the schematic (stretch) |
-| spread of the 1 MHz transimpedance as Cpd steps 150, 300, 450 fF | at most 3 | 0.00069002 | % | ff_cold | 0.0001445 | 0.00069002 | met on the schematic |
-| input-referred noise, 10 kHz to 100 MHz | at most 100 | 56.864 | nA | ss_hot | 56.864 | 56.864 | met on the schematic |
-| input-referred noise, stretch goal | at most 50 | 56.864 | nA | ss_hot | 56.864 | 56.864 | missed on the schematic (stretch) |
-| differential output offset after trim, magnitude | at most 20 | 8.7238 | mV | tt sample 14 | 0.24666 | 8.7238 | met on the schematic |
-| differential output offset before trim, magnitude, printed alongside | no limit | 114.3 | mV | tt sample 1 | 9.9167 | 114.3 | measured on the schematic (stretch) |
-| clock cycles from reset release to cal_done | at most 100 | 65.562 | cycles | ss_cold | 65.561 | 65.562 | met on the schematic |
-| settled differential output change for 20 uA of light, after calibration | at least 400 | 769.03 | mV | tt | 769.03 | 769.03 | met on the schematic |
-| vertical eye opening at the best sampling phase, 0 to 20 uA PRBS7 at 125 Mb/s after calibration | at least 250 | 527.46 | mV | ff_hot | 527.46 | 956.01 | met on the schematic |
-| supply power during data, from a transient | at most 3 | 2.2147 | mW | tt | 2.2147 | 2.2147 | met on the schematic |
-| model bandwidth against the transistors, magnitude of the difference | at most 10 | 4.021 | % | ss_hot | 0.27852 | 4.021 | met on the schematic |
+| differential transimpedance at 1 MHz | at least 20 | 27.815 | kOhm | ff_hot | 27.815 | 53.054 | met |
+| -3 dB bandwidth of the transimpedance | at least 100 | 202.95 | MHz | ss_hot | 202.95 | 292.92 | met |
+| -3 dB bandwidth, stretch goal | at least 200 | 202.95 | MHz | ss_hot | 202.95 | 292.92 | met (stretch) |
+| spread of the 1 MHz transimpedance as Cpd steps 150, 300, 450 fF | at most 3 | 0.00054718 | % | ff_cold | 4.1281e-05 | 0.00054718 | met |
+| input-referred noise, 10 kHz to 100 MHz | at most 100 | 56.838 | nA | ss_hot | 56.838 | 56.838 | met |
+| input-referred noise, stretch goal | at most 50 | 56.838 | nA | ss_hot | 56.838 | 56.838 | missed (stretch) |
+| differential output offset after trim, magnitude | at most 20 | 8.8916 | mV | tt sample 7 | 0.19563 | 8.8916 | met |
+| differential output offset before trim, magnitude, printed alongside | no limit | 27.412 | mV | tt sample 1 | 9.5444 | 157.98 | measured (stretch) |
+| clock cycles from reset release to cal_done | at most 100 | 65.562 | cycles | ss_hot | 65.56 | 65.562 | met |
+| settled differential output change for 20 uA of light, after calibration | at least 400 | 764.8 | mV | tt | 764.8 | 764.8 | met |
+| vertical eye opening at the best sampling phase, 0 to 20 uA PRBS7 at 125 Mb/s after calibration | at least 250 | 525.22 | mV | ff_hot | 525.22 | 960.98 | met |
+| supply power during data, from a transient | at most 3 | 2.2164 | mW | tt | 2.2164 | 2.2164 | met |
+| model bandwidth against the transistors, magnitude of the difference | at most 10 | 5.1076 | % | ss_hot | 0.88976 | 5.1076 | met |
 | self-checking bench of the calibration logic around the receiver model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack of the routed logic | at least 0 | 0.5013 | ns | tt | 0.5013 | 0.5013 | met |
 | worst hold slack of the routed logic | at least 0 | 0.1054 | ns | tt | 0.1054 | 0.1054 | met |
 | DRC and routing violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| least vds - vdsat of the receiver, trim DAC and post-amplifier devices, dark and with 20 uA of light | at least 50 | 72.47 | mV | ff_hot | 72.47 | 142.75 | met on the schematic |
-| input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 66.054 | nA | ff_hot | 51.547 | 66.054 | met on the schematic |
-| differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 9.6658 | mV | ss_hot sample 11 | 0.25564 | 9.6658 | met on the schematic |
-| distance of the final trim code from 0 and 63 | at least 1 | 6 | codes | ss_hot sample 1 | 6 | 31 | met on the schematic |
-| dark supply current on the final trim code at every corner, 3 mW at 1.89 V | at most 1587 | 1235.7 | uA | ff_cold | 1195.5 | 1235.7 | met on the schematic |
-| dark differential output offset after calibration at every corner, nominal devices | at most 20 | 8.1917 | mV | tt | 3.1309 | 8.1917 | met on the schematic |
-| input-referred offset sigma of the comparator | at most 2.5 | 1.7367 | mV | tt, sigma of 16 samples | 1.7367 | 1.7367 | met on the schematic |
-| comparator output for +1 mV about its threshold, 50 MHz clock through cal_if | at least 1 | 1 | decision | tt | 1 | 1 | met on the schematic |
-| comparator output for -1 mV about its threshold | at most 0 | 0 | decision | tt | 0 | 0 | met on the schematic |
-| decisions lost during the reset phase | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| comparator clock to a resolved 1 mV decision, within the 10 ns evaluate phase | at most 8 | 4.705 | ns | ss_hot | 2.07 | 4.705 | met on the schematic |
-| differential output offset after trim, magnitude, at ss_cold | at most 20 | 11.938 | mV | ss_cold sample 10 | 1.1613 | 11.938 | met on the schematic |
+| least vds - vdsat of the bias, receiver, trim DAC and post-amplifier devices, dark and with 20 uA of light | at least 50 | 53.788 | mV | ss_hot | 53.788 | 125.64 | met |
+| input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 65.759 | nA | ff_hot | 50.661 | 65.759 | met |
+| differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 8.8425 | mV | ff_cold sample 13 | 0.51448 | 8.8425 | met |
+| distance of the final trim code from 0 and 63 | at least 1 | 10 | codes | ff_cold sample 7 | 10 | 31 | met |
+| dark supply current on the final trim code at every corner, 3 mW at 1.89 V | at most 1587 | 1226.4 | uA | ff_cold | 1201.7 | 1226.4 | met |
+| differential output for 10 mV on vdd, worst of 1, 10 and 100 MHz | at most 10 | 7.2416 | mV | ss_cold | 2.9115 | 7.2416 | met |
+| dark differential output offset after calibration at every corner, nominal devices | at most 20 | 7.5408 | mV | ss_cold | 2.2997 | 7.5408 | met |
+| input-referred offset sigma of the comparator | at most 2.5 | 1.7403 | mV | tt, sigma of 16 samples | 1.7403 | 1.7403 | met |
+| comparator output for +1 mV about its threshold, 50 MHz clock through cal_if | at least 1 | 1 | decision | tt | 1 | 1 | met |
+| comparator output for -1 mV about its threshold | at most 0 | 0 | decision | tt | 0 | 0 | met |
+| decisions lost during the reset phase | at most 0 | 0 | errors | tt | 0 | 0 | met |
+| comparator clock to a resolved 1 mV decision, within the 10 ns evaluate phase | at most 8 | 5.895 | ns | ss_hot | 2.77 | 5.895 | met |
+| differential output offset after trim, magnitude, at ss_cold | at most 20 | 10.809 | mV | ss_cold sample 5 | 0.88566 | 10.809 | met |
 
-The drawn cells pass their own configurations in the same run, each at tt, ss_hot and ff_hot on the extracted
-netlist:
+Each drawn cell passes its own configuration in the same run, at tt, ss_hot and ff_hot on the extracted netlist,
+and each has a planted layout fault that LVS catches:
 
 | Configuration | DRC | LVS | Wiring | Area | Rows (worst) |
 |---|---|---|---|---|---|
-| signoff/rx_pair.toml | clean | match | 154.7 fF | 2904 um2 | arm transimpedance 3.71 kOhm (3.3 to 6.2), input resistance 0.72 kOhm (0.45 to 0.9) |
-| signoff/postamp1.toml | clean | match | 86.2 fF | 752 um2 | gain 2.74 (2.5 to 4), pole 553 MHz (at least 300) |
+| signoff/rx_pair.toml | clean | match | 190.0 fF | 2703 um2 | arm transimpedance 3.71 kOhm (3.3 to 6.2), input resistance 0.62 kOhm (0.45 to 0.9) |
+| signoff/postamp1.toml | clean | match | 86.2 fF | 752 um2 | gain 2.74 (2.5 to 4), pole 544 MHz (at least 300) |
+| signoff/postamp2.toml | clean | match | 120.2 fF | 1025 um2 | gain 2.74 (2.5 to 4), pole 513 MHz into 100 fF and the comparator (at least 300) |
+| signoff/trim_dac.toml | clean | match | 1130.9 fF | 3548 um2 | worst bit against its binary weight 0.19% (at most 1%) |
+| signoff/bias.toml | clean | match | 1395.2 fF | 5910 um2 | shunt sink 43.0 uA (36 to 48), input sink copy 76.6 uA (70 to 84), DAC unit 391 nA (350 to 440) |
+| signoff/comparator.toml | clean | match | 83.5 fF | 509 um2 | +1 mV decided high and -1 mV low at 50 MHz through cal_if |
+| signoff/cal_if.toml | clean | match | 121.2 fF | 631 um2 | driver delay into the trim DAC's switches 0.39 ns (at most 1) |
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
 ![Eye at tt](doc/eye_tt.png)
 
-The stretch rows are printed and gate nothing. The bandwidth stretch (200 MHz) is met at every corner, and the
-noise stretch (50 nA at ss_hot) is missed at 56.9 nA. signoff/pending, which CI prints on every run, is empty.
+The stretch rows are printed and gate nothing. The bandwidth stretch (200 MHz) is met at every corner, 203.0 MHz
+at ss_hot, and the noise stretch (50 nA at ss_hot) is missed at 56.8 nA. The bias cell gives 25 nA of that, and
+without it 50.8 nA would remain, so the stretch needs a quieter input stage than the headroom at ss_cold allows
+(note Noise stretch out of reach with this input stage). signoff/pending, which CI prints on every run, is empty.
 
 ## Gain and bandwidth
 
 Each post-amplifier stage gives A = V_RL (gm/Id)/(1 + x), where V_RL is the 0.5 V load drop and x = gm Rs/2. The
-pairs run at gm/Id near 15 and x near 1, so each stage gives about 3.1 at tt and 2.7 at ff_hot. Both stages carry
-1.5 times the current of the first plan (180 uA and 270 uA a side into 2.8 and 1.87 kOhm), which moved the ss_hot
-bandwidth from 191 to 214 MHz with the core extracted. The front end gives about 4.2 kOhm (RL of 4.5 kOhm less the
-share of the current that the 10 kOhm shunt takes).
+pairs run at gm/Id near 15 and x near 1, so each stage gives about 3.1 at tt and 2.7 at ff_hot. postamp1 carries
+180 uA a side into 2.8 kOhm and postamp2 270 uA into 1.87 kOhm. The front end gives about 4.2 kOhm (RL of 4.5 kOhm
+less the share of the current that the bench's 10 kOhm shunt takes).
 
 The ac testbench prints the -3 dB point of each node-to-node ratio. From the same run as the results above:
 
 | Stage | Ratio | Low-frequency value at tt | Pole at tt | Pole at ss_hot |
 |---|---|---|---|---|
-| input, 300 fF diode | v(pd)/i | 629 Ohm | 529 MHz | 484 MHz |
-| front-end load | v(vfs)/v(pd) | 6.66 | 882 MHz | 709 MHz |
-| postamp1 | differential out / v(vfs) | 3.14 | 665 MHz | 564 MHz |
-| postamp2, 100 fF per side | differential out / in | 3.12 | 610 MHz | 501 MHz |
+| input, 300 fF diode | v(pd)/i | 627 Ohm | 533 MHz | 488 MHz |
+| front-end load | v(vfs)/v(pd) | 6.67 | 894 MHz | 720 MHz |
+| postamp1 | differential out / v(vfs) | 3.14 | 552 MHz | 469 MHz |
+| postamp2, 100 fF per side and the comparator | differential out / in | 3.12 | 594 MHz | 489 MHz |
 
-Together they give 250 MHz at tt and 214 MHz at ss_hot.
+Together they give 238 MHz at tt and 203 MHz at ss_hot.
+
+## Supply, trim range and overload
+
+vfs hangs from vdd through its load, so supply ripple reaches it one to one. The replica low-pass capacitor Cf
+returns to vdd too, through Rr (0.5 kOhm) with Cr (188 fF) to vss, whose pole matches that of vfs, so vfr_lp
+carries the same ripple and postamp1 sees it as common mode. The supply_ripple row holds the output for 10 mV on
+vdd to 10 mV at 1, 10 and 100 MHz, and the worst is 7.2 mV at 1 MHz at ss_cold.
+
+The bench's 10 kOhm shunt draws about 42 uA from pd, and the replica side draws the same from a sink in the bias
+cell, built like the input sinks' degenerated reference. pd follows the poly through the replica stack, so this
+spread is what remains of the offset before trim. The trim search ends at codes 30, 44, 39, 20 and 19 at tt,
+ss_hot, ss_cold, ff_hot and ff_cold, and the model works out that the range covers at least 4.61 sigma of mismatch
+either way at every corner.
+
+After strong light the dark output carries a tail of about 10 mV that halves in about 50 ns, from charge that the
+overdriven postamp1 pushes into vfr_lp. The datasheet gives it at every corner.
+
+`make records` runs what CI leaves out and writes doc/records.md: the overload burst at every corner, the eye with
+10 mV of 10 MHz ripple on vdd during the data (4 to 5 mV lost at tt, ss_cold and ff_hot), and the calibration with
+the bench shunt at 9 and 11 kOhm (codes 10 to 58, trimmed offset at most 10.1 mV). Its last run was on commit
+bc564f1, the circuits of the CI run above.
 
 ## Layout
 
-rx_pair and postamp1 are drawn by one Magic script each (layout/), which places the kit's device generators and
-wires them by hand. `make layout` writes build/gds/CELL.gds, and `make layout-plots` draws the pictures below from
-those files.
+Every cell is drawn by one Magic script (layout/), which places the kit's device generators and wires them by
+hand. `make layout` writes build/gds/CELL.gds, `make merged` extracts each through `signoff extract` and merges the
+fingers for the receiver's testbenches, and `make layout-plots` draws the pictures below.
 
-In rx_pair the common-gate devices and the sinks are split in halves and placed dummy, a, b, b, a, dummy, with the
-signal arm outside. The loads and degeneration resistors are two series halves each in the same order, with dummy
-resistors at the array ends. The dummy shunt, the replica low-pass resistor and its 30 um MIM capacitor sit beside
-them. In postamp1 the input pair is a cross-quad, the tails are a 2 by 2 common centroid, the degeneration resistor
-sits on the axis between the two sources, and the loads are interleaved D A B B A D.
+| Cell | Matching |
+|---|---|
+| rx_pair | common-gate devices, sinks, loads and degeneration halves interleaved dummy, a, b, b, a, dummy, signal arm outside |
+| postamp1, postamp2 | cross-quad input pair, tails in a 2 by 2 common centroid, degeneration on the axis, loads D A B B A D |
+| trim_dac | one array of 96 unit positions with every bit spread symmetrically about its centre and a ring of dummies; bit lines in metal4 over a vss plate; switches in a row beside the array |
+| bias | the three PMOS mirrors in one array D A B C C B A D, the NMOS diode with its copy A B B A, the sink reference interleaved with the shunt sink |
+| comparator | two mirrored halves about the axis, input pair as a cross-quad, latch and precharge devices side by side |
+| cal_if | the seven bit drivers in a row, then the clock gate and its buffer |
 
 Every drawn resistor half is a separate kit device with its own contact heads (about 0.28 kOhm each). The
 schematics list the same halves with lengths that include the heads, so the extracted values equal the design
@@ -125,42 +156,42 @@ values and LVS compares equal lengths.
 
 ![rx_pair](doc/layout_rx_pair.png)
 
-![postamp1](doc/layout_postamp1.png)
+![trim_dac](doc/layout_trim_dac.png)
+
+The pictures of the other cells are in the datasheet.
 
 ## Crossings and mismatch
 
 `make crossings` runs the ac, comparator and offset testbenches once at ten crossings of the ranges that the
 locked corners leave out (slow and cold at high supply, fast and hot at high supply, passives against transistors,
-NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit 3b225d3 with the same circuits, missed
-no row. The least bandwidth there is 201.6 MHz (ff devices, 1.71 V, 105 C, passives high), and the least
-saturation margin 66.8 mV (ss devices, 1.89 V, 105 C, passives low).
+NMOS against PMOS) and writes doc/crossings.md. Its last run was on commit 3b225d3, with only rx_pair and postamp1
+drawn and the replica's dummy resistor still in place, and it missed no row. It has not been run on the drawn chain.
 
-The offset testbench also runs its 16 fixed-seed mismatch samples at ss_hot and ff_cold, where the systematic
-offset takes the most of the trim range. The final code stays at least 6 codes from either end, and the trimmed
-offset at most 9.7 mV.
+The offset testbench also runs its 16 fixed-seed mismatch samples at ss_hot, ss_cold and ff_cold, where the
+systematic offset takes the most of the trim range or the transimpedance is highest. In the CI run above the final
+code stays at least 10 codes from either end, and the trimmed offset is at most 10.8 mV.
 
 ## Model
 
 The model (model/, numpy and scipy) describes the chain by four real poles with their gains, the offset before
 trim, the current of every DAC bit, the comparator's offset and decision noise, and the input-referred noise
 density. Its own testbench (`model`, a command testbench of signoff/kakrel.toml) runs the trim search, the .ac,
-the .noise and the DAC operating points on the extracted core at each corner, fits the parameters and compares the
-model's bandwidth with the chain's. The poles are least-squares fits of each node ratio from 1 to 400 MHz, because
-four poles placed at the -3 dB points of the ratios give a chain 10 to 13% too fast. The model is 0.3 to 4% fast
-against the transistors in the run above, and the note Error and noise model gives its equations and parameters.
+the .noise and the DAC operating points on the extracted chain at each corner, fits the parameters and compares the
+model's bandwidth with the chain's. The poles are least-squares fits of each node ratio from 1 to 400 MHz. The
+model is 0.9 to 5.1% fast against the transistors in the run above, and the note Error and noise model gives its
+equations and parameters.
 
 Two make targets run what CI cannot. `make model-prbs` sends PRBS7 and PRBS15 records of more than 100,000 bits
-through the model of each corner with its noise, and `make model-yield` runs the calibration over 10,000 draws a
-corner of offset, DAC mismatch and comparator offset and noise, with spreads taken from 16 mismatch samples of the
-model and comparator testbenches. Their records, made on commits 593c4db (PRBS) and 51ce63f (yield), are committed in doc/ and summarised in the
-datasheet. The least
-eye with noise is 535 mV at ff_hot, and the calibration yield is 99.87% or better, the losses being parts at the
-ends of the trim range at ss_hot and ff_cold.
+through the model of each corner with its noise, and `make model-yield` runs the calibration over 100,000 draws a
+corner of offset, DAC mismatch and comparator offset and noise, and tables the coverage of the trim range. Their
+records, made on commits 60ed5e6 (PRBS) and bc564f1 (yield), are committed in doc/ and summarised in the
+datasheet. The least eye with noise is 532 mV at ff_hot, and the calibration yield is 99.98% or better, the losses
+being parts just over 20 mV at ss_hot and ss_cold.
 
 ## Calibration logic
 
 sar_cal has three testbenches of its own, each a command testbench of signoff/kakrel.toml with rows at tt only.
-The figures are from the CI run on commit 542658e.
+The figures are from the CI run on commit 60ed5e6.
 
 | Testbench | Contents | Figure |
 |---|---|---|
@@ -182,16 +213,22 @@ line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs ev
 kakrel.toml (the whole receiver, kind models) and one configuration of kind analog for each drawn cell. While
 rows stand in signoff/pending the verdict of kakrel.toml is SIGNOFF OPEN at best.
 
-Five planted faults are run by signoff in a copy of the project, and each must turn a passing item into a failing
-one.
+Ten planted faults are run by signoff in a copy of the project, and each must turn a passing item into a failing
+one. The two circuit faults sit in the analog top level, the one schematic that every testbench of kakrel.toml
+still reads, and both move the model's fitted gains and poles.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/postamp1_gate_on_wrong_bus.patch | a postamp1 half with its gate on the wrong bus, in the layout | LVS of postamp1 |
-| tests/faults/postamp2_degeneration_10x.patch | postamp2 degeneration resistor typed ten times too long | transimpedance row |
-| tests/faults/postamp2_wire_load_pf.patch | postamp2 output wire loads typed in pF, which moves the model's output pole to 6 MHz | bandwidth row |
+| tests/faults/postamp2_tails_on_vsink.patch | postamp2's tails biased from vsink instead of the bench-current diode | transimpedance row |
+| tests/faults/rx_pair_bias_swapped.patch | vcg and vsink swapped on the rx_pair instance | saturation_margin row |
 | tests/faults/sar_cal_first_decision_only.patch | each bit follows the first of its three decisions | logic testbench |
 | tests/faults/sar_cal_trial_settle_short.patch | each trial code settles one cycle instead of two | logic testbench |
+| tests/faults/postamp1_gate_on_wrong_bus.patch | a postamp1 half with its gate on the wrong bus, in the layout | LVS of postamp1 |
+| tests/faults/postamp2_gate_on_wrong_bus.patch | the same slip in postamp2 | LVS of postamp2 |
+| tests/faults/trim_dac_bit5_unit_open.patch | one unit of bit 5 left off its bit line | LVS of trim_dac |
+| tests/faults/bias_column_on_wrong_bus.patch | a column of xmp2 units wired as xmp1 (75 units against 25) | LVS of bias |
+| tests/faults/comparator_gate_on_inn_level.patch | the gate stub of an xm1 half on the level of the inn track, which shorts the inputs | LVS of comparator |
+| tests/faults/cal_if_enable_on_gate_net.patch | the enable inverter's output wired onto the clock gate's net | LVS of cal_if |
 
 ## Running
 
@@ -200,27 +237,59 @@ Magic, Netgen, KLayout, the sky130A PDK under $PDK_ROOT, `signoff`, GNU make, g+
 root:
 
 ```
-python3 -m pip install -r requirements.txt   # numpy, scipy, matplotlib, pytest
-make chip         # build the logic library and the layouts, then the chip testbench at tt
-make check        # pytest, then signoff run on every configuration in signoff/
+make chip         # install what the build needs, build the logic library and the layouts, then the chip testbench at tt
+make check        # install what the tests need, pytest, then signoff run on every configuration in signoff/
 make flow         # sar_cal through the stock OpenROAD flow, into build/flow
 make crossings    # the shortest testbenches at the crossings, written to doc/crossings.md
+make records      # overload, supply ripple during data and bench shunt spread, written to doc/records.md
 make model-prbs   # long PRBS records through the model, written to doc/
-make model-yield  # calibration yield of the model, written to doc/
+make model-yield  # calibration yield of the model and the coverage of the trim range, written to doc/
 make plots        # datasheet plots from the last sign-off run, and the layout pictures
 make datasheet    # result tables of the datasheet from the last sign-off run
 ```
 
-`.ci/run` installs what it needs and runs `make check`. Its run on commit 542658e, on a clean clone with an empty
-HOME, took 6 min 7 s on 8 cores, of which the spec check of signoff/kakrel.toml took 336 s, the OpenROAD flow
-included. The longest single simulation is the chip testbench, about 70 s of one core at each corner.
+On a fresh machine `make chip` and `make check` each install the Python packages of requirements.txt and the
+Debian tools that the flow and the planted faults call (patch, time, python3-yaml) before anything else, so these
+two commands are all the set-up there is.
+
+`.ci/run` installs what it needs and runs `make check`. Its run on commit 60ed5e6, on a clean clone with ../shared
+beside it and an empty HOME, took 3 min 44 s on 8 cores and 981 s of CPU (937 s user, 44 s system), measured with
+/usr/bin/time around the whole of .ci/run. On a 2-core machine the same work needs about half its CPU time in wall
+time, near 8 minutes.
+
+The spec check's CPU time was cut by 3.5 times, with every row and sample kept. Both runs below are `/usr/bin/time -v
+signoff run signoff/kakrel.toml`, each from a build of its own commit, one after the other on the same 8-core machine
+with nothing else running:
+
+| Tree | Commit | CPU, user + system | Wall | Verdict |
+|---|---|---|---|---|
+| before the change (rx_pair and postamp1 drawn) | c146720 | 2971.5 s (2930.5 + 41.0) | 6 min 45 s | PASS |
+| after it (every cell drawn) | 60ed5e6 | 854.6 s (817.5 + 37.1) | 2 min 47 s | PASS |
+
+The share of each testbench is the wall time of its runs summed from the times of their run folders, so the
+OpenROAD flow, which runs on several threads, counts for less than its CPU time:
+
+| Testbench | Runs | Share before | Share after |
+|---|---|---|---|
+| offset | 64 | 68.2% | 54.8% |
+| comparator | 21 | 19.7% | 21.4% |
+| chip | 5 | 8.1% | 7.4% |
+| flow | 1 | 2.5% | 10.8% |
+| ac, noise, supply, model, logic | 21 | 1.5% | 5.6% |
+
+The offset testbench starts from the operating point with reset low and runs at a 1 ns step instead of ramping the
+supply at 0.1 ns, which cut a run from 30 to 8.4 s on the same netlists. The comparator testbench takes steps of up
+to 100 ps and the chip testbench 0.5 ns. Drawing every cell then made Magic's per-finger netlists about four times
+dearer to simulate (4,439 s of CPU for the spec check with the new decks), and the merge of parallel fingers back into
+one device each brought that down to the figure above. The longest single simulation is the chip testbench, about
+17 s of one core at each corner.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.80 V nominal, 1.71 to 1.89 V, -40 to 105 C |
-| pd | analog in | photodiode cathode side, sits near 0.43 V; light pulls current out of the pin |
+| pd | analog in | photodiode cathode side, sits near 0.42 V; light pulls current out of the pin |
 | ibias | analog in | 20 uA bench current into an NMOS diode |
 | clk | in | 50 MHz clock |
 | rst_n | in | active low; its release starts the calibration |
@@ -257,11 +326,12 @@ offset after trim 90 cycles after the release, and fail when the search ends lat
 | cells/ | one SPICE subcircuit per block, plus the analog top level, the logic bridges and the chip |
 | rtl/ | sar_cal, its decision mux and its d_cosim wrapper |
 | benches/ | ngspice testbenches and their post-processing scripts |
-| layout/ | Magic scripts of the drawn cells, and the script that draws their pictures |
+| layout/ | Magic scripts of the drawn cells, the finger merge of their extracted netlists, and the script that draws their pictures |
 | crossings/ | the crossing corners and the script that runs them |
+| records/ | the configuration and script of the records outside CI |
 | model/ | the error and noise model, its testbench, its long records and the eye measurement |
 | verif/ | the Verilator testbench and the Icarus reset test of sar_cal |
 | flow/ | the OpenROAD flow configuration, constraints and report script of sar_cal |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases; test inputs written by the project are in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design notes, model note and records, crossings, plots |
+| doc/ | datasheet, design review, design notes, model note and records, records outside CI, crossings, plots |

@@ -236,3 +236,17 @@ quite settled 1.88 us after power-up.
 - In the kit's pfet model the corner shift of the threshold depends on the whole instance width, so a merged
   schematic device (w=16 nf=32) differs from 32 drawn single fingers by 1.8% of current at ss_hot and ff_hot. The
   drawn trim DAC is judged on its extracted units.
+
+## CPU time with every cell drawn
+
+With the cheaper decks and every cell drawn, the spec check first took 4,439 s of CPU, more than before any deck
+was touched (`/usr/bin/time signoff run signoff/kakrel.toml` on the tree of commit e57b224). Magic extracts every
+finger and every array unit as a device of its own, so the chain grew from about 240 to 670 MOSFETs, and the offset
+testbench went from 8.4 to 34 s a run. The trim DAC's 142 units and the bias cell's 200 were most of it. The
+receiver's testbenches now simulate the extracted netlists with parallel fingers merged back into one device each
+and tied-off dummies dropped (layout/merge_fingers.py, after `signoff extract` has matched each cell to its
+schematic), with every extracted capacitor kept. An offset run takes 12.4 s again, with the same code and the
+trimmed offset within 1 uV. A merged device draws one mismatch sample, as its schematic does, whereas the per-finger
+netlist drew one for each finger. For the comparator that difference is 1.74 mV of offset sigma merged against
+1.99 mV per finger, because the kit's mismatch model gives narrow devices more spread. The cells' own
+configurations still simulate Magic's per-finger netlists.
