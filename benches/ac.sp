@@ -13,10 +13,10 @@ let zt_high = 0
 .control
 
 * saturation margins, dark and with 20 uA of steady light
-show m : vds vdsat id > saturation_dark.txt
+show m : vds vdsat id l > saturation_dark.txt
 alter iph dc = 20u
 op
-show m : vds vdsat id > saturation_lit.txt
+show m : vds vdsat id l > saturation_lit.txt
 alter iph dc = 0
 op
 

@@ -8,7 +8,12 @@ from pathlib import Path
 
 # Instance paths as 'show' prints them, cut to 21 characters, so only the
 # hierarchy above each device is matched. Extracted cells rename their devices.
-ANALOG_PATHS = ("m.xdut.xbias.", "m.xdut.xrx.", "m.xdut.xdac.", "m.xdut.xpa1.", "m.xdut.xpa2.")
+ANALOG_PATHS = ("m.xdut.xbias.", "m.xdut.xrx.", "m.xdut.xpa1.", "m.xdut.xpa2.")
+
+# The trim DAC's units are told from its switches by their length, 6 or 12 um
+# against 0.15 um. A switch may work in triode and still steer its unit's current.
+DAC_PATH = "m.xdut.xdac."
+DAC_UNIT_LENGTH = 1e-6
 
 CONDITIONS = {
     "dark": "saturation_dark.txt",
@@ -63,11 +68,20 @@ def read_show(text):
     return devices
 
 
+def is_dac_unit(name, values):
+    if not name.startswith(DAC_PATH):
+        return False
+    if "l" not in values:
+        raise ShowError(f"{name} lacks l, which tells a DAC unit from a switch")
+    return values["l"] > DAC_UNIT_LENGTH
+
+
 def least_margin(devices, prefixes):
-    """(margin in V, device) over the conducting devices under the given paths."""
+    """(margin in V, device) over the conducting devices under the given paths and the DAC units."""
     margins = [(abs(values["vds"]) - values["vdsat"], name)
                for name, values in devices.items()
-               if name.startswith(prefixes) and abs(values["id"]) > MIN_CURRENT]
+               if (name.startswith(prefixes) or is_dac_unit(name, values))
+               and abs(values["id"]) > MIN_CURRENT]
     if not margins:
         raise ShowError(f"no conducting device under {', '.join(prefixes)}")
     return min(margins)
