@@ -164,8 +164,10 @@ The pictures of the other cells are in the datasheet.
 
 `make crossings` runs the ac, comparator and offset testbenches once at ten crossings of the ranges that the
 locked corners leave out (slow and cold at high supply, fast and hot at high supply, passives against transistors,
-NMOS against PMOS) and writes doc/crossings.md. Its last run was on commit 3b225d3, with only rx_pair and postamp1
-drawn and the replica's dummy resistor still in place, and it missed no row. It has not been run on the drawn chain.
+NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit d360ac5 with every cell drawn, missed only
+the bandwidth stretch, at 190.3 MHz (ff devices, 1.71 V, 105 C, passives high) and 193.1 MHz (fs devices, 1.71 V,
+105 C, passives high), against 200. The least saturation margin there is 58.9 mV (fs_hot), and calibration with
+nominal devices ends at least 12 codes from either end.
 
 The offset testbench also runs its 16 fixed-seed mismatch samples at ss_hot, ss_cold and ff_cold, where the
 systematic offset takes the most of the trim range or the transimpedance is highest. In the CI run above the final
