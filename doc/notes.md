@@ -250,3 +250,13 @@ trimmed offset within 1 uV. A merged device draws one mismatch sample, as its sc
 netlist drew one for each finger. For the comparator that difference is 1.74 mV of offset sigma merged against
 1.99 mV per finger, because the kit's mismatch model gives narrow devices more spread. The cells' own
 configurations still simulate Magic's per-finger netlists.
+
+## Saturation row counted the trim DAC's switches
+
+Once the trim DAC was extracted, its devices lost their schematic names, and the saturation row at first took every
+conducting device of the DAC, switches included. The crossings then gave -19 mV at fs devices, 1.71 V, 105 C with
+passives high, and 25.5 mV at ff devices with passives high, both in bit 0's switch, which sits in triode there while
+its unit keeps more than 0.4 V of margin (`make crossings` on the tree of commit 2c27e9e). A switch in triode still
+passes its unit's current, and the row was meant for the units. The ac testbench now prints each device's length,
+and the row takes the DAC's devices longer than 1 um, which are the units. The least margin at the crossings is then
+58.9 mV (doc/crossings.md).
