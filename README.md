@@ -32,7 +32,7 @@ their extracted netlists.
 
 The datasheet ([Kakrel photocurrent receiver](doc/datasheet.md)) gives every row at every corner, the plots, the
 supply current and rejection, the overload recovery, the trim range and the model's long records. Every figure
-below comes from one CI run (`.ci/run`, which makes `make check`) on commit 60ed5e6, copied from
+below comes from one CI run (`.ci/run`, which makes `make check`) on commit 81ed88d, copied from
 build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`. All eight
 configurations end in SIGNOFF PASS, and signoff/pending is empty. Every cell is simulated from its extracted
 layout (capacitance only), with the fingers of each device merged back into one device as its schematic writes it
@@ -60,7 +60,7 @@ slack and violation rows from the routed sar_cal.
 | worst setup slack of the routed logic | at least 0 | 0.5013 | ns | tt | 0.5013 | 0.5013 | met |
 | worst hold slack of the routed logic | at least 0 | 0.1054 | ns | tt | 0.1054 | 0.1054 | met |
 | DRC and routing violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| least vds - vdsat of the bias, receiver, trim DAC and post-amplifier devices, dark and with 20 uA of light | at least 50 | 53.788 | mV | ss_hot | 53.788 | 125.64 | met |
+| least vds - vdsat of the bias, receiver, trim DAC unit and post-amplifier devices, dark and with 20 uA of light | at least 50 | 53.788 | mV | ss_hot | 53.788 | 125.64 | met |
 | input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 65.759 | nA | ff_hot | 50.661 | 65.759 | met |
 | differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 8.8425 | mV | ff_cold sample 13 | 0.51448 | 8.8425 | met |
 | distance of the final trim code from 0 and 63 | at least 1 | 10 | codes | ff_cold sample 7 | 10 | 31 | met |
@@ -193,7 +193,7 @@ being parts just over 20 mV at ss_hot and ss_cold.
 ## Calibration logic
 
 sar_cal has three testbenches of its own, each a command testbench of signoff/kakrel.toml with rows at tt only.
-The figures are from the CI run on commit 60ed5e6.
+The figures are from the CI run on commit 81ed88d.
 
 | Testbench | Contents | Figure |
 |---|---|---|
@@ -254,10 +254,10 @@ On a fresh machine `make chip` and `make check` each install the Python packages
 Debian tools that the flow and the planted faults call (patch, time, python3-yaml) before anything else, so these
 two commands are all the set-up there is.
 
-`.ci/run` installs what it needs and runs `make check`. Its run on commit 60ed5e6, on a clean clone with ../shared
-beside it and an empty HOME, took 3 min 44 s on 8 cores and 981 s of CPU (937 s user, 44 s system), measured with
-/usr/bin/time around the whole of .ci/run. On a 2-core machine the same work needs about half its CPU time in wall
-time, near 8 minutes.
+`.ci/run` installs what it needs and runs `make check`. Its run on commit 81ed88d, on a clean clone with ../shared
+beside it and an empty HOME, took 3 min 53 s on 8 cores and 1033 s of CPU (976 s user, 56 s system), measured with
+/usr/bin/time around the whole of .ci/run. An earlier whole run on commit 60ed5e6 took 3 min 44 s and 981 s. On a
+2-core machine the same work needs about half its CPU time in wall time, near 9 minutes.
 
 The spec check's CPU time was cut by 3.5 times, with every row and sample kept. Both runs below are `/usr/bin/time -v
 signoff run signoff/kakrel.toml`, each from a build of its own commit, one after the other on the same 8-core machine
