@@ -75,7 +75,7 @@ slack and violation rows from the routed sar_cal.
 | differential output offset after trim, magnitude, at ss_cold | at most 20 | 10.809 | mV | ss_cold sample 5 | 0.88566 | 10.809 | met |
 
 Each drawn cell passes its own configuration in the same run, at tt, ss_hot and ff_hot on the extracted netlist,
-and each has a planted layout fault that LVS catches:
+and each but rx_pair has a planted layout fault that LVS catches:
 
 | Configuration | DRC | LVS | Wiring | Area | Rows (worst) |
 |---|---|---|---|---|---|
