@@ -19,7 +19,7 @@ bburst pd 0 I = -2.5 * v(pattern)
 .include $ROOT/benches/trim_search.inc
 
 .control
-save v(outp) v(outn) v(xdut.vfs) v(xdut.vfr_lp) v(xdut.xrx.vfr) v(xdut.vcg) v(xdut.vsink) v(xdut.vbp) v(pd) v(xdut.vinr)
+save v(outp) v(outn) v(xdut.vfs) v(xdut.vfr_lp) v(xdut.xrx.vfr) v(xdut.vcg) v(xdut.vsink) v(xdut.vbp)
 tran 0.2n 2u
 let vdiff = v(outp) - v(outn)
 meas tran out_settled find vdiff at=2u
