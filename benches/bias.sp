@@ -7,7 +7,7 @@ ribp ibsrc 0 100meg
 ribs ibsrc ibias 1k
 cib ibias 0 2p
 
-xdut vdd 0 ibias vbp vsink vcg shunt bias
+xdut vdd 0 ibias vbp vsink vcg shunt ila bias
 
 * trim DAC gates on vbp, and one unit copy into a node held near pd
 cdac vbp 0 4p
@@ -27,18 +27,23 @@ vpdr pdr 0 0.43
 * replica input held where the replica arm sits
 vshunt shunt 0 0.42
 
+* limiting amplifier bias sink, held at its PMOS diode
+vila ila 0 0.9
+
 .control
-save vbp vsink vcg i(vunit) i(vpds) i(vpdr) i(vshunt)
+save vbp vsink vcg i(vunit) i(vpds) i(vpdr) i(vshunt) i(vila)
 tran 2n 2u
 meas tran unit_a find i(vunit) at=2u
 meas tran sink_a find i(vpds) at=2u
 meas tran shunt_a find i(vshunt) at=2u
+meas tran la_bias_a find i(vila) at=2u
 meas tran vcg_v find v(vcg) at=2u
 meas tran vsink_v find v(vsink) at=2u
 meas tran vbp_v find v(vbp) at=2u
 let unit_na = 1e9 * unit_a
 let sink_ua = -1e6 * sink_a
 let shunt_ua = -1e6 * shunt_a
-print unit_na sink_ua shunt_ua vcg_v vsink_v vbp_v
+let la_bias_ua = -1e6 * la_bias_a
+print unit_na sink_ua shunt_ua la_bias_ua vcg_v vsink_v vbp_v
 .endc
 .end

@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 .include $ROOT/cells/comparator.spice
 
 ib 0 ibias 20u
-xbias vdd 0 ibias vbp vsink vcg vinr bias
+xbias vdd 0 ibias vbp vsink vcg vinr ila bias
+vila ila 0 0.9
 
 * receiver sink nodes, where the DAC currents land
 vpd pd 0 0.43

@@ -7,7 +7,8 @@ vdd vdd 0 {vdd}
 * in as part of the bench.
 .include $ROOT/cells/bias.spice
 ib 0 ibias 20u
-xbias vdd 0 ibias vbp vsink vcg vinr bias
+xbias vdd 0 ibias vbp vsink vcg vinr ila bias
+vila ila 0 0.9
 
 xdut vdd 0 pd vinr vcg vsink vfs vfr_lp rx_pair
 

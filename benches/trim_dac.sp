@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 * in as part of the bench.
 .include $ROOT/cells/bias.spice
 ib 0 ibias 20u
-xbias vdd 0 ibias vbp vsink vcg vinr bias
+xbias vdd 0 ibias vbp vsink vcg vinr ila bias
+vila ila 0 0.9
 
 xdut vdd 0 vbp vins vinr s5 s5b s4 s4b s3 s3b s2 s2b s1 s1b s0 s0b hs hsb trim_dac
 

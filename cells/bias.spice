@@ -1,11 +1,13 @@
 * bias: mirrors from the bench current
-.subckt bias vdd vss ibias vbp vsink vcg shunt
+.subckt bias vdd vss ibias vbp vsink vcg shunt ila
 
 * bench current diode, 20 uA
 * W/L of 8 keeps the tail copies' Vdsat near 0.14 V for the ss_cold headroom,
 * and 8 um2 of gate keeps their flicker noise out of the DAC and sink references
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmb1 vbpr ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 20 uA for the limiting amplifier's bias, out of its PMOS diode
+xmb2 ila ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * PMOS reference for the trim DAC, 50 units of 0.4 uA
 * long units run at high overdrive, so their channel noise stays low

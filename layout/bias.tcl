@@ -158,13 +158,13 @@ for {set c 0} {$c < 8} {incr c} {
 set yS 37.0
 set yB 44.3
 
-# bench current row: xmcg, then dummy, xmb0 (A), xmb1 (B), B, A, dummy
+# bench current row: xmcg, then dummy, xmb0 (A), xmb1 (B), xmb2 (C), C, B, A, dummy
 set xCg 63.0
 place mcg $xCg $yB 0 sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 1 viagb 90
 set xsB {}
 set x0 [expr {$xCg + 0.79 + 1.215}]
-set names {mb_dl mb0_a mb1_a mb1_b mb0_b mb_dr}
-for {set k 0} {$k < 6} {incr k} {
+set names {mb_dl mb0_a mb1_a mb2_a mb2_b mb1_b mb0_b mb_dr}
+for {set k 0} {$k < 8} {incr k} {
     set x [expr {$x0 + $k * 2.43}]
     lappend xsB $x
     place [lindex $names $k] $x $yB 0 sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 1 viagb 90
@@ -181,21 +181,23 @@ for {set k 0} {$k < 9} {incr k} {
 
 # Rails
 set xRailEnd 81.0
-rect m1 [expr {$xCg - 0.6}] [expr {$yB - 2.9}] $xRailEnd [expr {$yB - 2.67}]
+set xRowEnd [expr {[lindex $xsB 7] + 1.215}]
+rect m1 [expr {$xCg - 0.6}] [expr {$yB - 2.9}] $xRowEnd [expr {$yB - 2.67}]
 rect m1 62.5 [expr {$yS - 2.9}] $xRailEnd [expr {$yS - 2.67}]
 rect m1 [expr {$xRailEnd - 0.4}] [expr {$yS - 2.9}] $xRailEnd [expr {$yB - 2.67}]
 
 # Dummies tied to the rail
-foreach {x half y} [list [lindex $xsB 0] 0.76 $yB [lindex $xsB 5] 0.76 $yB [lindex $xsS 0] 0.51 $yS [lindex $xsS 8] 0.51 $yS] {
+foreach {x half y} [list [lindex $xsB 0] 0.76 $yB [lindex $xsB 7] 0.76 $yB [lindex $xsS 0] 0.51 $yS [lindex $xsS 8] 0.51 $yS] {
     rect m1 [expr {$x - $half}] [expr {$y - 2.9}] [expr {$x + $half}] [expr {$y - 2.0}]
 }
 
-# Bench current diode and its copy
+# Bench current diode and its copies
 set yTrackVss [expr {$yB - 1.0}]
 set yTrackVbpr $yB
 set yTrackVcgr [expr {$yB + 1.0}]
+set yTrackIla [expr {$yB + 1.6}]
 set xA1 [lindex $xsB 1]
-set xA2 [lindex $xsB 4]
+set xA2 [lindex $xsB 6]
 foreach side {-1 1} {
     set y [expr {$yB + $side * 2.275}]
     rect m1 [expr {$xA1 - 0.48}] [expr {$y - 0.115}] [expr {$xA2 + 0.48}] [expr {$y + 0.115}]
@@ -203,14 +205,17 @@ foreach side {-1 1} {
 foreach x [list $xA1 $xA2] {
     rect m1 [expr {$x + 0.48}] [expr {$yB + 2.0}] [expr {$x + 0.76}] [expr {$yB + 2.39}]
 }
-foreach k {1 2 3 4} {
+foreach k {1 2 3 4 5 6} {
     via1 [expr {[lindex $xsB $k] - 0.645}] $yTrackVss
 }
-foreach k {2 3} {
+foreach k {2 5} {
     via1 [expr {[lindex $xsB $k] + 0.645}] $yTrackVbpr
 }
-track [expr {[lindex $xsB 0] - 0.2}] [expr {[lindex $xsB 5] + 0.2}] $yTrackVss
-foreach k {0 5} {
+foreach k {3 4} {
+    via1 [expr {[lindex $xsB $k] + 0.645}] $yTrackIla
+}
+track [expr {[lindex $xsB 0] - 0.2}] [expr {[lindex $xsB 7] + 0.2}] $yTrackVss
+foreach k {0 7} {
     set x [lindex $xsB $k]
     via1h $x [expr {$yB - 2.785}]
     rect m2 [expr {$x - 0.13}] [expr {$yB - 2.785}] [expr {$x + 0.13}] $yTrackVss
@@ -326,6 +331,8 @@ track [expr {$xVbpRiser - 0.2}] 89.52 $yTrackVbp
 track 65.73 86.44 $yTrackVsink
 track [expr {$xVbprRiser - 0.2}] 88.69 $yTrackVbpr
 track [expr {$xVcgrRiser - 0.2}] 91.77 $yTrackVcgr
+set xIla 93.4
+track [expr {[lindex $xsB 3] + 0.465}] $xIla $yTrackIla
 
 # Risers between the array and the rows
 riser $xVbprRiser [expr {$yVbpr - 0.2}] [expr {$yDrain(A) + 0.2}]
@@ -387,6 +394,7 @@ pin vbp metal3 $xVbpRiser 10.0
 pin vsink metal2 70.0 $yTrackVsink
 pin vcg metal3 $xVcg 50.0
 pin shunt metal2 70.0 $yTrackShunt
+pin ila metal2 [expr {$xIla - 0.2}] $yTrackIla
 
 select top cell
 gds write build/gds/bias.gds
