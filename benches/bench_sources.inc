@@ -33,6 +33,3 @@ rt0 t0src t0 1k
 cpd pd 0 300f
 rpd pd 0 10k
 iph pd 0 dc 0 ac 1
-
-cloadp outp 0 100f
-cloadn outn 0 100f

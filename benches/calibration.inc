@@ -1,8 +1,8 @@
 * Calibration stimulus shared by the offset and chip testbenches
-* The deck sets the supply, the bench current and the parameters release and period.
+* The deck sets the supply, the bench current and the parameters release and period,
+* and places the receiver and its logic.
 .include $ROOT/cells/kakrel_analog.spice
 .include $ROOT/cells/kakrel_logic.spice
-.include $ROOT/cells/kakrel_chip.spice
 
 * 50 MHz bench clock and reset, 100 ps edges through 50 Ohm
 vclk clksrc 0 PULSE(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
@@ -14,8 +14,6 @@ rrst rstsrc rst_n 50
 ribp ibsrc 0 100meg
 ribs ibsrc ibias 1k
 cib ibias 0 2p
-
-xchip vdd 0 pd ibias clk rst_n outp outn t5 t4 t3 t2 t1 t0 cal_done kakrel_chip
 
 * bench photodiode, dark unless the deck adds light
 .param rshunt = 10k

@@ -92,8 +92,11 @@ def main():
         return 2
 
     # no figure is printed unless every one of them was measured
+    from benches.la_post import chip_data_figures, half_supply
+
     try:
         figures = eye_figures(Path(directory))
+        figures.update(chip_data_figures(Path(directory), half_supply()))
     except PostError as error:
         print(f"chip_post: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,10 @@ ib 0 ibsrc 20u
 
 .include $ROOT/benches/calibration.inc
 
+* receiver and calibration logic; the limiting amplifier takes no part in the offset
+xanalog vdd 0 pd ibias clk cmp_en search t5 t4 t3 t2 t1 t0 cmp outp outn ila kakrel_analog
+xlogic vdd 0 clk rst_n cmp search cmp_en cal_done t5 t4 t3 t2 t1 t0 kakrel_logic
+
 * code 100000 at the end of the settle wait, and after the replica low-pass has settled on the final code
 .csparam before_at={release+34*period}
 .csparam after_at={release+90*period}
@@ -18,12 +22,12 @@ ib 0 ibsrc 20u
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cal_done) v(xchip.search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(outp) v(outn) v(cal_done) v(search) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 tran 1n $&stop_at
 let vdiff = v(outp) - v(outn)
 meas tran before_v find vdiff at=$&before_at
 meas tran after_v find vdiff at=$&after_at
-meas tran search_off when v(xchip.search)=$&half_supply fall=1
+meas tran search_off when v(search)=$&half_supply fall=1
 meas tran done_at when v(cal_done)=$&half_supply rise=1
 
 * The replica low-pass needs about 500 ns to settle once the half-step cell is off.

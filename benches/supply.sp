@@ -16,7 +16,9 @@ viif vdd vdd_if 0
 * crowbar current), so the currents come from a short transient that starts it set.
 .ic v(cmp)=0 v(xdut.cmpb)={vdd}
 
-xdut vdd_bias vdd_rx vdd_dac vdd_pa1 vdd_pa2 vdd_cmp vdd_if 0 pd ibias clk cmp_en search t5 t4 t3 t2 t1 t0 cmp outp outn kakrel_analog_supplies
+xdut vdd_bias vdd_rx vdd_dac vdd_pa1 vdd_pa2 vdd_cmp vdd_if 0 pd ibias clk cmp_en search t5 t4 t3 t2 t1 t0 cmp outp outn ila kakrel_analog_supplies
+cloadp outp 0 100f
+cloadn outn 0 100f
 
 .include $ROOT/benches/trim_search.inc
 

@@ -1,5 +1,6 @@
 """Vertical eye opening of a differential output driven by a light pattern."""
 
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -11,6 +12,11 @@ class EyeError(ValueError):
 
 class Eye(NamedTuple):
     opening: float  # volts, negative when the eye is closed
+    phase: float  # seconds after the bit starts at the input
+
+
+class Decisions(NamedTuple):
+    errors: int
     phase: float  # seconds after the bit starts at the input
 
 
@@ -26,6 +32,35 @@ def measure_eye(time, output, current, bit_period, bits=100, *,
     pattern is taken to run to the end of the record, so a dark tail after
     it counts as zeros.
     """
+    samples, ones, delays = _samples(time, output, current, bit_period, bits,
+                                     current_time, start, pattern_bits, step,
+                                     max_delay_bits)
+    openings = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+    best = int(np.argmax(openings))
+    return Eye(float(openings[best]), float(delays[best]))
+
+
+def count_errors(time, output, current, bit_period, threshold, bits=100, *,
+                 current_time=None, start=None, pattern_bits=None,
+                 step=50e-12, max_delay_bits=3):
+    """Return the fewest wrong decisions over the last `bits` bits, and the phase.
+
+    Each bit is decided by comparing `output` with `threshold` at one delay
+    after the bit starts at the input, the same delay for every bit, and the
+    delay with the fewest errors is kept. The bit grid is that of measure_eye.
+    """
+    if not math.isfinite(threshold):
+        raise EyeError(f"threshold must be finite, got {threshold}")
+    samples, ones, delays = _samples(time, output, current, bit_period, bits,
+                                     current_time, start, pattern_bits, step,
+                                     max_delay_bits)
+    errors = ((samples > threshold) != ones[None, :]).sum(axis=1)
+    best = int(np.argmin(errors))
+    return Decisions(int(errors[best]), float(delays[best]))
+
+
+def _samples(time, output, current, bit_period, bits, current_time, start,
+             pattern_bits, step, max_delay_bits):
     time = _vector(time, "time")
     output = _vector(output, "output")
     if current_time is None:
@@ -91,12 +126,10 @@ def measure_eye(time, output, current, bit_period, bits=100, *,
     if ones.all() or not ones.any():
         raise EyeError(f"the last {bits} bits are all {int(ones[0])}")
 
-    # sweep the sampling delay
+    # every sampling delay
     delays = np.arange(0.0, max_delay + 0.5 * step, step)
     samples = np.interp(starts[None, :] + delays[:, None], time, output)
-    openings = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
-    best = int(np.argmax(openings))
-    return Eye(float(openings[best]), float(delays[best]))
+    return samples, ones, delays
 
 
 def _vector(values, name):

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.eye import EyeError, measure_eye  # noqa: E402
+from model.eye import EyeError, count_errors, measure_eye  # noqa: E402
 
 
 def load_bench(name):
@@ -581,3 +581,69 @@ def test_post_dark_record_fails(tmp_path):
     time = grid(step=50e-12)
     path.write_text("".join(f" {t:.8e} {0.1: .8e} {0.0: .8e}\n" for t in time))
     assert_fails(run_post(tmp_path), "never positive")
+
+
+# Decisions of a limiting output
+
+def decision_record(flips=(), delay=DELAY, high=1.8):
+    """Full-swing data that repeats the pattern `delay` after the light, with some bits wrong."""
+    bits = PATTERN.copy()
+    for index in flips:
+        bits[index] ^= 1
+    marks = {index: high * bits[index] for index in range(len(bits))}
+    return marked_record(marks, delay)
+
+
+def test_clean_data_has_no_errors():
+    time, output, current = decision_record()
+    decisions = count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors == 0
+    assert DELAY < decisions.phase < DELAY + BIT
+
+
+def test_flipped_bits_are_counted():
+    time, output, current = decision_record(flips=(10, 60, 126))
+    decisions = count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors == 3
+
+
+def test_flips_before_the_counted_bits_are_left_out():
+    time, output, current = decision_record(flips=(2, 5))
+    decisions = count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors == 0
+
+
+def test_inverted_data_fails():
+    time, output, current = decision_record()
+    decisions = count_errors(time, 1.8 - output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors > 30
+
+
+def test_threshold_above_the_high_level_misses_every_one():
+    time, output, current = decision_record()
+    decisions = count_errors(time, output, current, BIT, 2.0, bits=120, pattern_bits=127)
+    assert decisions.errors == int(PATTERN[-120:].sum())
+
+
+def test_fewest_errors_kept_whichever_delay_comes_first():
+    # data late by one bit and a half: decisions within the first bit are wrong, later right
+    late = DELAY + 1.5 * BIT
+    time, output, current = decision_record(delay=late)
+    decisions = count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors == 0
+    assert decisions.phase > late
+    time, output, current = decision_record(delay=0.2e-9)
+    decisions = count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    assert decisions.errors == 0
+    assert decisions.phase < 0.2e-9 + BIT
+
+
+def test_garbled_data_fails():
+    time, output, current = decision_record()
+    output[len(output) // 2] = float("nan")
+    with pytest.raises(EyeError):
+        count_errors(time, output, current, BIT, 0.9, bits=120, pattern_bits=127)
+    with pytest.raises(EyeError):
+        count_errors(time, output[:-5], current, BIT, 0.9, bits=120, pattern_bits=127)
+    with pytest.raises(EyeError):
+        count_errors(time, output, current, BIT, float("nan"), bits=120, pattern_bits=127)

@@ -260,3 +260,41 @@ its unit keeps more than 0.4 V of margin (`make crossings` on the tree of commit
 passes its unit's current, and the row was meant for the units. The ac testbench now prints each device's length,
 and the row takes the DAC's devices longer than 1 um, which are the units. The least margin at the crossings is then
 58.9 mV (doc/crossings.md).
+
+## Limiting amplifier's input loaded the receiver with 164 fF
+
+The first stage of the limiting amplifier needs about 10 um2 of gate per device for its offset, and its first cut
+(W = 40 um, L = 0.25 um, no cascode) put 164 fF on each receiver output through the coupling, mostly the Miller
+multiple of its gate-drain capacitance. With cascodes on every stage (gate on vdd_la) it fell to 115 to 120 fF, and
+what remained was the coupling itself: the 3 pF MIM's metal3 plate faces the receiver and carries about 25 fF to the
+substrate, and the long bias resistor Rb added its own lumped capacitance. Cac is now about 1 pF, which costs 6% of
+the signal, and Rb (1.39 MOhm) is split into 14 legs so that the far legs hide behind their resistance. The la_ac
+testbench reads 90.7 to 97.3 fF at 10 MHz (the worst at ss_cold); at 100 MHz it is 83 to 87 fF. The margin against
+100 fF is thin, so drawn wiring on outp, outn, lap and lan must stay within about 2 fF.
+
+## Amplifier offset above the planned 1.4 mV
+
+With this kit's threshold mismatch (about 3.4 mV um for nfet_01v8, 1.12 times that at L = 0.5 um), 10.5 um2 per
+device gives 1.56 mV for the first pair alone, and the loads and later stages bring the input-referred sigma to
+1.78 mV over the 16 fixed-seed samples at tt (1.85 mV over 96 samples). More gate area would push the receiver's
+load past 100 fF, so the first pair stays at W = 21 um, L = 0.5 um, with loads of twice the usual width to halve
+their mismatch. The row's limit is 2 mV.
+
+## Offset testbench restarted gmin stepping at every point
+
+The kit's models run ngspice in HSPICE compatibility mode, where every point of a .dc sweep starts over with gmin
+stepping. A 401-point sweep took 23 s a run. The la_offset testbench now searches the threshold with a few
+operating points, stepping until the output changes sign and then narrowing the bracket by regula falsi, which
+takes about 0.8 s a run. A secant search without a kept bracket oscillated at ss_cold, where the gain is about 240
+and the linear range only +-1 mV.
+
+## Gain and bandwidth of the limiting stages
+
+Three minimum-size stages gave 29.8 dB at ff_hot, under the 30 dB limit. The larger cascoded first stage lifts it to
+35.3 dB. Stage 2 then drives stage 3 and the loss-of-signal detector's high-pass, and the amplifier's ss_hot
+bandwidth was 357 MHz, so stages 2 and 3 run at 210 uA into 3.8 kOhm (396 MHz at ss_hot in the la_ac testbench).
+
+## Slice DAC step
+
+With 7 uA units the slice step was 5.5 to 6 mV at the amplifier input once the first stage had its final size. The
+units are now 5 uA (one bias mirror unit), about 4 mV a step at tt (3.4 mV at ss_cold and 4.6 mV at ff_hot).
