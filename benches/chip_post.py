@@ -92,16 +92,18 @@ def main():
         return 2
 
     # no figure is printed unless every one of them was measured
+    # la_post reaches this file as benches.chip_post, whose PostError is its own class
+    from benches.chip_post import PostError as ImportedPostError
     from benches.la_post import chip_data_figures, half_supply
 
     try:
         figures = eye_figures(Path(directory))
         figures.update(chip_data_figures(Path(directory), half_supply()))
-    except PostError as error:
+    except (PostError, ImportedPostError) as error:
         print(f"chip_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

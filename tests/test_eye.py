@@ -482,11 +482,20 @@ def write_eye_dat(path, single_scale=True, header=True, rows=None):
     return measure_eye(time, output, current, BIT, 100, pattern_bits=127)
 
 
-def run_post(directory):
+def write_data_dat(folder, flips=()):
+    time, data, current = decision_record(flips)
+    rows = "".join(f" {t:.8e} {i:.8e} {v:.8e}\n" for t, i, v in zip(time, current, data))
+    (folder / "data.dat").write_text(" time @ilight[current] v(data)\n" + rows)
+
+
+def run_post(directory, data=True):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
+    env["SIGNOFF_VDD"] = "1.8"
     if directory is not None:
         env["SIGNOFF_DIR"] = str(directory)
+        if data and not (directory / "data.dat").exists():
+            write_data_dat(directory)
     return subprocess.run([sys.executable, "benches/chip_post.py"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
@@ -502,7 +511,8 @@ def test_post_prints_eye(tmp_path, single_scale, header):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["eye_mv", "eye_phase_ns"]
+    assert list(printed) == ["eye_mv", "eye_phase_ns", "data_errors"]
+    assert printed["data_errors"] == 0
     assert printed["eye_mv"] == pytest.approx(eye.opening * 1e3, abs=1e-3)
     assert printed["eye_mv"] == pytest.approx(578, abs=2)
     assert printed["eye_phase_ns"] == pytest.approx(10.3, abs=1e-3)
@@ -517,7 +527,7 @@ def test_post_measures_the_last_hundred_bits(tmp_path, marks, single_scale):
         "".join("".join(f" {field:.8e}" for field in row) + "\n" for row in rows))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "eye_mv = 230.000\neye_phase_ns = 3.150\n"
+    assert result.stdout == "eye_mv = 230.000\neye_phase_ns = 3.150\ndata_errors = 0\n"
 
 
 def assert_fails(result, message):
@@ -529,6 +539,19 @@ def assert_fails(result, message):
 
 def test_post_missing_file_fails(tmp_path):
     assert_fails(run_post(tmp_path), "missing")
+
+
+def test_post_missing_data_fails(tmp_path):
+    write_eye_dat(tmp_path / "eye.dat")
+    assert_fails(run_post(tmp_path, data=False), "data.dat")
+
+
+def test_post_counts_data_errors_after_the_first_thirty_bits(tmp_path):
+    write_eye_dat(tmp_path / "eye.dat")
+    write_data_dat(tmp_path, flips=(3, 29, 31, 100))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["data_errors"] == 2
 
 
 def test_post_without_signoff_dir_fails():
