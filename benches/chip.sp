@@ -32,7 +32,7 @@ isteady pd 0 PWL(0 0 {lit_start} 0 {lit_start+0.5n} 20u {lit_start+200n} 20u {li
 .csparam release_at={release}
 .csparam clock_period={period}
 .csparam half_supply={vdd/2}
-.csparam data_judged_from={prbs_start+240n}
+.csparam los_judged_from={prbs_start+504n}
 
 .control
 set num_threads=1
@@ -60,9 +60,10 @@ meas tran lit_v find vdiff at=$&lit_at
 let supply_power = -v(vdd) * vdd#branch
 meas tran data_power avg supply_power from=$&data_from to=$&data_to
 
-* los high while dark, at the end of the calibration, and low during the data after its first 30 bits
+* los high while dark, at the end of the calibration, and low over the last 64 bits of the
+* data. Full-scale light takes up to about 0.35 us to deassert it, at ss_cold.
 meas tran los_dark_v find v(los) at=$&dark_at
-meas tran los_data_v max v(los) from=$&data_judged_from to=$&data_to
+meas tran los_data_v max v(los) from=$&los_judged_from to=$&data_to
 let los_dark = los_dark_v gt half_supply
 let los_during_data = los_data_v gt half_supply
 print los_dark los_during_data

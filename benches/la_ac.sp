@@ -21,11 +21,16 @@ meas ac chain_mid find chain at=10e6
 let chain_corner = chain_mid / sqrt(2)
 meas ac chain_high_hz when chain = chain_corner fall=1
 
-* capacitance that each receiver output drives, at 10 MHz
+* capacitance that each receiver output drives, the most from 100 MHz to 1 GHz, where
+* the receiver's output pole sits. Lower down the coupling capacitor shows through
+* (about 108 fF at 1 MHz and its full 1 pF below the high-pass corner), and its
+* reactance is then far above the receiver's output resistance.
 let load_p = imag(i(vsensep) / v(outp)) / (2 * pi * frequency)
 let load_n = imag(i(vsensen) / v(outn)) / (2 * pi * frequency)
-meas ac load_p_f find load_p at=10e6
-meas ac load_n_f find load_n at=10e6
+meas ac load_p_f max load_p from=100e6 to=1e9
+meas ac load_n_f max load_n from=100e6 to=1e9
+meas ac load_p_10m find load_p at=10e6
+meas ac load_n_10m find load_n at=10e6
 
 let la_gain_db = 20 * log10(la_mid)
 let la_bw_mhz = la_high_hz / 1e6
@@ -33,7 +38,8 @@ let la_highpass_khz = la_low_hz / 1e3
 let chain_bw_mhz = chain_high_hz / 1e6
 let chain_zt_kohm = chain_mid / 1000
 let la_load_ff = 1e15 * max(load_p_f, load_n_f)
-print la_gain_db la_bw_mhz la_highpass_khz chain_bw_mhz chain_zt_kohm la_load_ff
+let la_load_10mhz_ff = 1e15 * max(load_p_10m, load_n_10m)
+print la_gain_db la_bw_mhz la_highpass_khz chain_bw_mhz chain_zt_kohm la_load_ff la_load_10mhz_ff
 let trim_code = code
 print trim_code
 
