@@ -4,7 +4,7 @@ Kakrel la_ac: limiting amplifier gain, bandwidth, coupling corner and load after
 .include $ROOT/benches/trim_search.inc
 
 .control
-ac dec 40 1e3 1e10
+ac dec 20 1e4 1e10
 
 * amplifier alone, from the receiver's outputs to the third stage
 let la_in = v(outp) - v(outn)

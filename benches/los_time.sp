@@ -8,17 +8,19 @@ Kakrel los_time: loss-of-signal assert and deassert times and squelch, after the
 .param weak_at = {dark_at+3.5u}
 
 * 0 to 20 uA PRBS7 from the operating point at its mean (10 uA), so the coupling
-* starts charged as after a long run of data, then dark, then 0 to 2 uA
+* starts charged as after a long run of data, then dark, then 900 ns of 0 to 2 uA.
+* A deassert later than that fails the testbench, well inside the row's 5 us.
 xfull full light_pattern prbs_start={full_start}
 rfull full 0 1
 xweak weak light_pattern prbs_start={weak_at}
 rweak weak 0 1
 imean pd 0 dc 0
-bsignal pd 0 I = -v(full) * (time < {dark_at}) - 10u * (time >= {full_start}) - 0.1 * v(weak)
+bsignal pd 0 I = -v(full) * (time < {dark_at}) - 10u * (time >= {full_start})
++ - 0.1 * v(weak) * (time < {weak_at+900n})
 
 .csparam dark_at={dark_at}
 .csparam weak_at={weak_at}
-.csparam stop_at={weak_at+1600n}
+.csparam stop_at={weak_at+1000n}
 
 .include $ROOT/benches/trim_search.inc
 

@@ -22,7 +22,7 @@ alter imean dc = 1u
 * KLU is only unsafe for .noise
 option klu
 save v(pattern) v(data) v(dout_p) v(dout_n) v(xla.o3p) v(xla.o3n) v(los) v(vdd_la) i(vddla)
-tran 0.5n $&stop_at
+tran 1n $&stop_at
 
 let dout = v(dout_p) - v(dout_n)
 meas tran dout_max max dout from=$&data_from to=$&data_to
