@@ -17,6 +17,8 @@ BENCHES = {
     "ac": "receiver chain",
     "comparator": "comparator and clock gate",
     "offset": "calibration, nominal devices",
+    "la_ac": "limiting amplifier behind the receiver",
+    "los_levels": "loss-of-signal levels, nominal devices",
 }
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 # figures kept where a testbench has no row to show; raw measures are left out

@@ -26,6 +26,12 @@ SOURCES = {
     "comparator": "extracted chain",
     "logic": "RTL",
     "flow": "routed layout",
+    "la_ac": "extracted receiver, amplifier schematic",
+    "sensitivity": "extracted receiver, amplifier schematic",
+    "los_time": "extracted receiver, amplifier schematic",
+    "los_levels": "extracted receiver cells, amplifier schematic",
+    "la_offset": "amplifier schematic",
+    "los_chatter": "amplifier schematic",
 }
 
 BLOCKS = [
@@ -46,6 +52,30 @@ STAGES = [
 ]
 RIPPLE = [("1 MHz", "ripple_1mhz_mv"), ("10 MHz", "ripple_10mhz_mv"), ("100 MHz", "ripple_100mhz_mv")]
 CODES = [("final trim code", "trim_code")]
+AMPLIFIER = [
+    ("gain, outp/outn to the third stage (dB)", "la_gain_db"),
+    ("bandwidth alone (MHz)", "la_bw_mhz"),
+    ("coupling high-pass corner (kHz)", "la_highpass_khz"),
+    ("chain bandwidth from the photocurrent (MHz)", "chain_bw_mhz"),
+    ("chain transimpedance to the third stage at 10 MHz (kOhm)", "chain_zt_kohm"),
+    ("load on each receiver output, most from 100 MHz to 1 GHz (fF)", "la_load_ff"),
+    ("load on each receiver output at 10 MHz (fF)", "la_load_10mhz_ff"),
+]
+DECISIONS = [
+    ("wrong decisions, 0 to 2 uA PRBS7", "errors"),
+    ("stage 3 eye, 0 to 2 uA PRBS7 (mV)", "eye_stage3_mv"),
+    ("dout_p - dout_n, peak to peak (mV)", "dout_swing_mv"),
+    ("amplifier and detector power from vdd_la (mW)", "la_power_mw"),
+]
+LOS_TIMES = [
+    ("assert after 0 to 20 uA PRBS7 goes dark (us)", "los_assert_us"),
+    ("deassert after 0 to 2 uA PRBS7 appears (us)", "los_deassert_us"),
+    ("dout and data transitions while squelched", "squelch_transitions"),
+]
+# los_levels prints each figure once for each slice code, in this order
+SLICE_CODES = ["0", "-7", "+7"]
+LOS_LEVELS = [("assert", "los_assert_ua", "uA"), ("deassert", "los_deassert_ua", "uA"),
+              ("hysteresis", "los_hysteresis_db", "dB")]
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -72,16 +102,24 @@ def read_values(spec):
     return values
 
 
-def printed(spec, bench, corner):
+def printed_all(spec, bench, corner):
+    """Every figure that the run and its post-processor printed, each name with all its values."""
     path = spec / bench / corner / "run.log"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    for log in (path, path.with_name("post.log")):
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            match = PRINTED.match(line.strip())
+            if match:
+                figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
+
+
+def printed(spec, bench, corner):
+    return {name: values[-1] for name, values in printed_all(spec, bench, corner).items()}
 
 
 def number(value):
@@ -117,7 +155,12 @@ def row_cells(row, entries, verdicts):
         elif row.get("statistic") == "sigma":
             cells.append(number(verdicts.get(row["name"])) + " (sigma)")
         elif len(mine) > 1:
-            cells.append(number(worst(row, mine)) + f" ({len(mine)} samples)")
+            kind = "samples" if "samples" in row else "values"
+            if "min" in row and "max" in row:
+                values = [value for _, value in mine]
+                cells.append(f"{number(min(values))} to {number(max(values))} ({len(mine)} {kind})")
+            else:
+                cells.append(number(worst(row, mine)) + f" ({len(mine)} {kind})")
         else:
             cells.append(number(mine[0][1]))
     return cells
@@ -148,6 +191,8 @@ def status(row, entries, report):
         return "stretch, met" if met else "stretch, missed"
     for item in report["checks"]["spec"]["items"]:
         if item["name"] == row["name"]:
+            if item["status"] == "fail" and item.get("pending"):
+                return "fail, pending"
             return item["status"]
     raise DatasheetError(f"the run holds no item for row {row['name']}")
 
@@ -178,6 +223,23 @@ def corner_table(spec, bench, entries, first_column):
                 raise DatasheetError(f"{bench} at {corner} printed no {name}")
             cells.append(number(figures[corner][name]))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def los_levels_table(spec):
+    figures = {corner: printed_all(spec, "los_levels", corner) for corner in CORNERS}
+    lines = ["| Figure | Slice | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for label, name, unit in LOS_LEVELS:
+        for index, code in enumerate(SLICE_CODES):
+            cells = []
+            for corner in CORNERS:
+                values = figures[corner].get(name, [])
+                if len(values) != len(SLICE_CODES):
+                    raise DatasheetError(f"los_levels at {corner} printed {len(values)} values "
+                                         f"of {name}, expected {len(SLICE_CODES)}")
+                cells.append(number(values[index]))
+            lines.append(f"| {label} ({unit}) | {code} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -212,6 +274,14 @@ def generated(project):
     text += corner_table(spec, "supply", BLOCKS, "Block")
     text += ["", "### Differential output for 10 mV of supply ripple (supply testbench, mV)", ""]
     text += corner_table(spec, "supply", RIPPLE, "Ripple frequency")
+    text += ["", "### Limiting amplifier (la_ac testbench)", ""]
+    text += corner_table(spec, "la_ac", AMPLIFIER, "Figure")
+    text += ["", "### Decisions at 2 uA (sensitivity testbench)", ""]
+    text += corner_table(spec, "sensitivity", DECISIONS, "Figure")
+    text += ["", "### Loss-of-signal levels, nominal devices, default los_th (los_levels testbench)", ""]
+    text += los_levels_table(spec)
+    text += ["", "### Loss-of-signal times with squelch_en high (los_time testbench)", ""]
+    text += corner_table(spec, "los_time", LOS_TIMES, "Figure")
     text += ["", END]
     return "\n".join(text)
 

@@ -109,6 +109,37 @@ def calibration(run, corner="tt"):
     save(figure, "calibration.png")
 
 
+def los_levels(run, corner="tt"):
+    light, rectified, reference_low, reference_high = load(
+        run / "los_levels" / corner / "los_levels.dat", 4)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.plot(light, 1e3 * rectified, label="rectified level")
+    axes.plot(light, 1e3 * reference_low, "--", label="reference, los low (asserts below)")
+    axes.plot(light, 1e3 * reference_high, ":", label="reference, los high (deasserts above)")
+    axes.set_xlabel("PRBS7 light, peak to peak (uA)")
+    axes.set_ylabel("filtered level (mV)")
+    axes.set_xlim(0, 2.5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"Loss-of-signal levels at {corner}, slice 0, default los_th")
+    save(figure, "los_levels.png")
+
+
+def sensitivity(run, corner="tt", bits=40):
+    time, light, data, _, _ = load(run / "sensitivity" / corner / "sensitivity.dat", 5)
+    window = time < time[0] + bits * BIT_PERIOD
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 3.8), dpi=100, sharex=True)
+    upper.plot(1e9 * time[window], 2 * light[window] / light.max(), linewidth=0.8)
+    upper.set_ylabel("light (uA)")
+    upper.grid(True, alpha=0.3)
+    upper.set_title(f"0 to 2 uA PRBS7 and the decided data at {corner}")
+    lower.plot(1e9 * time[window], data[window], linewidth=0.8)
+    lower.set_ylabel("data (V)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(True, alpha=0.3)
+    save(figure, "sensitivity.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "kakrel" / "spec",
@@ -121,6 +152,8 @@ def main():
     if worst != "tt":
         eye(run, worst)
     calibration(run)
+    los_levels(run)
+    sensitivity(run)
 
 
 if __name__ == "__main__":

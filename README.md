@@ -8,6 +8,12 @@ successive-approximation search in SystemVerilog steers a 6-bit current DAC into
 comparator finds the output offset within half a step. All seven cells are drawn, and every testbench simulates
 their extracted netlists.
 
+Behind the receiver sits an AC-coupled limiting amplifier on its own supply, vdd_la. Three cascoded stages decide
+each bit about the mean of the light, a 4-bit slice DAC moves that threshold, and a CML output and a CMOS data pin
+carry the bits out. A loss-of-signal detector rectifies the modulation after the second stage and compares it
+with a replica path, with 3.5 dB of hysteresis, and los can squelch both outputs. These six cells are schematics
+so far.
+
 ```
                 vdd                         vdd
                  |                           |
@@ -26,6 +32,11 @@ their extracted netlists.
                                                                       |
                           sar_cal (d_cosim) <-------------------------+
                               --> trim[5:0], search, cal_done --> cal_if drivers --> trim DAC
+
+  outp, outn --Cac--> stage 1 (slice DAC) --> stage 2 --> stage 3 --> CML out --> dout_p, dout_n, data
+                                                  |                        ^
+                                                  +--> 100 ns high-pass, rectifier --+--> los (squelch)
+                          bias cell ila --> replicas of stages 1, 2 and rectifier --+
 ```
 
 ## Results
@@ -135,6 +146,31 @@ overdriven postamp1 pushes into vfr_lp. The datasheet gives it at every corner.
 the bench shunt at 9 and 11 kOhm (codes 10 to 58, trimmed offset at most 10.1 mV). Its last run was on commit
 bc564f1, the circuits of the CI run above.
 
+## Limiting amplifier and loss of signal
+
+The limiting amplifier takes outp and outn through 1 pF coupling capacitors, biased from vcm_la by 1.39 MOhm, so
+it decides each bit about the mean of the light. The high-pass corner is 78 to 131 kHz, and clamps hold the inputs
+at vcm_la while cal_done is low. Three cascoded, resistively loaded NMOS stages give 35.3 to 46.5 dB and at least
+403 MHz from outp and outn, and the chain from the photocurrent keeps at least 181 MHz. Each receiver output sees
+at most 86.6 fF at 100 MHz to 1 GHz (97.3 fF at 10 MHz). The slice DAC moves the threshold by about 3 mV a step
+(codes -7 to +7), la_out drives dout_p and dout_n as CML into 100 fF each (at least 594 mV peak to peak) and data
+as CMOS, and 0 to 2 uA of PRBS7 is decided without error at every corner. The amplifier and the detector take
+1.68 mW from vdd_la at tt.
+
+The loss-of-signal detector rectifies stage 2's output behind its own 100 ns high-pass and compares it with the
+same rectifier fed through replicas of stages 1 and 2 from a reference current in a res_high_po string, so the
+threshold follows the receiver's load resistors. While los is high the reference current is 1.5 times larger, which
+is the 3.5 dB of hysteresis. At the default los_th, los asserts at 0.43 to 1.02 uA of PRBS7 light and deasserts at
+most at 1.54 uA, with 2.35 to 5.14 dB of hysteresis, at every corner, over the 16 samples at ff_hot and ss_cold and
+at slice -7, 0 and +7. It asserts 0.34 to 0.69 us after full-scale light goes dark and deasserts 0.31 to 0.64 us
+after 0 to 2 uA appears. With squelch_en high, dout and data hold still while los is high. None of these blocks has
+a feedback amplifier or a self-biased stage; the chatter testbench ramps the light through both levels with noise,
+and los makes exactly one transition each way.
+
+The amplifier's input-referred offset is the one open row: 2.20 mV of sigma over the 16 fixed-seed samples at tt
+against 2 mV. The first pair's area, which sets the offset, is bounded by the receiver's 100 fF load, and the three
+attempts are in the design notes. The datasheet gives every figure at every corner and the levels at each slice code.
+
 ## Layout
 
 Every cell is drawn by one Magic script (layout/), which places the kit's device generators and wires them by
@@ -215,9 +251,10 @@ line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs ev
 kakrel.toml (the whole receiver, kind models) and one configuration of kind analog for each drawn cell. While
 rows stand in signoff/pending the verdict of kakrel.toml is SIGNOFF OPEN at best.
 
-Ten planted faults are run by signoff in a copy of the project, and each must turn a passing item into a failing
-one. The two circuit faults sit in the analog top level, the one schematic that every testbench of kakrel.toml
-still reads, and both move the model's fitted gains and poles.
+Eleven planted faults are run by signoff in a copy of the project, and each must turn a passing item into a failing
+one. Two circuit faults sit in the analog top level, the one schematic that every receiver testbench of kakrel.toml
+still reads, and both move the model's fitted gains and poles. The third is in the loss-of-signal detector and is
+aimed at the short los_levels testbench.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -231,6 +268,13 @@ still reads, and both move the model's fitted gains and poles.
 | tests/faults/bias_column_on_wrong_bus.patch | a column of xmp2 units wired as xmp1 (75 units against 25) | LVS of bias |
 | tests/faults/comparator_gate_on_inn_level.patch | the gate stub of an xm1 half on the level of the inn track, which shorts the inputs | LVS of comparator |
 | tests/faults/cal_if_enable_on_gate_net.patch | the enable inverter's output wired onto the clock gate's net | LVS of cal_if |
+| tests/faults/los_hysteresis_mirror_one_to_one.patch | the detector's reference mirror typed 1:1 instead of 2:1 | los_assert row (0.29 to 0.34 uA) |
+
+One more slip is kept as a listed case outside CI: tests/faults/los_hysteresis_unit_doubled.patch types the
+hysteresis unit with the fixed pair's two units. The nominal hysteresis row does not catch it (4.2 to 5.5 dB at tt,
+ff_hot and ss_cold, against 2 to 6 dB). The mismatch row does, with 6 of the 48 values at ff_hot above 6 dB (up to
+7.19 dB, `signoff sim signoff/kakrel.toml los_levels --corner ff_hot --samples 16` on a patched copy of commit
+efff9b6), but a fault entry on that row would rerun its 32 samples in every CI run.
 
 ## Running
 
@@ -298,6 +342,13 @@ one device each brought that down to the figure above. The longest single simula
 | outp, outn | analog out | differential output, 100 fF per side; light drives outp above outn |
 | trim[5:0] | out | calibrated DAC code |
 | cal_done | out | high once the code is final, until the next reset |
+| vdd_la | supply | limiting amplifier and detector, 1.71 to 1.89 V, returning to vss |
+| dout_p, dout_n | out | CML data into 100 fF per side, dout_p high for a lit bit |
+| data | out | CMOS data on vdd_la, high for a lit bit |
+| los | out | high when the modulation is lost |
+| squelch_en | in | with los high, holds dout_p below dout_n and data low |
+| slice[3:0] | in | decision threshold in sign and magnitude, about 3 mV a step at the amplifier's input |
+| los_th[1:0] | in | loss-of-signal threshold, 00 the default, about 3 dB higher each step |
 
 The photodiode must be dark from before rst_n is released until cal_done rises, because the search takes any
 current at pd for offset. Steady light of 20 uA during the search drives the code to 63 and leaves about 0.5 V of
@@ -325,7 +376,7 @@ offset after trim 90 cycles after the release, and fail when the search ends lat
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, plus the analog top level, the logic bridges and the chip |
+| cells/ | one SPICE subcircuit per block, plus the receiver's top level (kakrel_analog), the limiting amplifier's (kakrel_la), the logic bridges and the chip |
 | rtl/ | sar_cal, its decision mux and its d_cosim wrapper |
 | benches/ | ngspice testbenches and their post-processing scripts |
 | layout/ | Magic scripts of the drawn cells, the finger merge of their extracted netlists, and the script that draws their pictures |

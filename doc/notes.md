@@ -298,3 +298,68 @@ bandwidth was 357 MHz, so stages 2 and 3 run at 210 uA into 3.8 kOhm (396 MHz at
 
 With 7 uA units the slice step was 5.5 to 6 mV at the amplifier input once the first stage had its final size. The
 units are now 5 uA (one bias mirror unit), about 4 mV a step at tt (3.4 mV at ss_cold and 4.6 mV at ff_hot).
+
+## Slice codes +-7 compressed stage 2
+
+With 4 mV slice steps, code +-7 put about 137 mV of DC on the first stage's outputs, and stage 2 ran within 0.16 V
+of its limit. Its gain then fell for small signals more than for large ones, so both loss-of-signal levels rose by
+1.4 to 2 times and the hysteresis shrank: ss_cold sample 10 at slice +7 gave 1.98 dB against 2 dB, and the assert
+level reached 1.17 uA against 1.2 uA (`signoff sim signoff/kakrel.toml los_levels --corner ss_cold --samples 16` on
+the tree of commit 645ec5f with the 5 uA units). The replicas carry no slice DC, so the reference cannot follow it.
+The slice units are now 3.75 uA, about 3 mV a step (2.9 mV at tt, 2.4 mV at ss_cold, 3.5 mV at ff_hot), and the same
+run gives at least 2.35 dB of hysteresis and at most 0.92 uA for the assert at ss_cold. The reference string was then
+made 5% longer, so that the lowest assert level over the ss_cold and ff_hot samples moved from 0.417 to 0.433 uA
+while the highest stayed at 1.02 uA.
+
+## Loss-of-signal levels by operating points were too slow
+
+Under the kit's HSPICE compatibility mode an operating point of the first amplifier cut fell back to gmin stepping,
+about 0.1 s each, so a bisection on operating points for two levels at three slice codes did not fit the 1.5 s a run
+that 37 runs in CI allow. The los_levels testbench is one quasi-static transient instead. Bench sources drive lap and
+lan, then the rectifier's inputs, through slow ramps, and the comparator with its hysteresis decides on the filter
+node as it moves past the held reference level. A ramp that slows near the threshold keeps the comparator's own lag
+to about 1 mV. A live transient at tt with square-wave light through the real high-pass, filter and comparator
+asserted at 11.33 mV at the amplifier's input, where los_levels gives 11.68 mV.
+
+The receiver in that testbench first cost 4.2 s a run with a trim search and an integrating servo. It now balances
+the receiver's output by bench feedback in the operating point only, holds that photocurrent, and measures the
+transimpedance by steps of 1 uA, within 0.3% of the small-signal value. The forced lap and lan first pushed current
+through the coupling capacitors into the receiver and spoiled those steps, so the coupling sees the receiver through
+bench buffers.
+
+## Detector comparator
+
+The rectified levels of 0.55 to 0.8 V left the PMOS comparator's tail in triode at ss_cold, so both levels are
+halved by resistive dividers before the filters. Steps on the filter node kicked the fast reference through the
+pair's gates, so the testbench blends between levels over 80 ns and the reference filter grew from 0.2 to 0.5 pF.
+A comparator with 3 mV of offset sigma gave up to 9.5 dB of hysteresis at ff_hot, so the pair is now 20/2 um
+(about 1.5 mV sigma) with a 20 uA tail for speed. Against the first amplifier cut (L = 0.15 um), the replicas at
+eight times the length had 1.66 times the gain and tracked poorly over the corners; after the cascoded stages the
+replicas copy their W/L at an eighth of the current, and the replica's gain is 0.94 to 0.98 of the real one.
+
+## Full-scale light deasserts los slowly at ss_cold
+
+The first chip testbench judged los from bit 30 of the full-scale data and failed at ss_cold, where los fell 350 ns
+after the pattern started (`signoff run signoff/kakrel.toml` on commit efff9b6). The rectifier follows stage 2,
+which limits, so full-scale light raises the filtered level only about 1.3 times as far as the threshold, and the
+0.3 us filter needs about a time constant to get there. The deassert time has its own row (0.6 us at most over the
+corners, limit 5 us), so the chip testbench now judges los over the last 64 bits of its data.
+
+## Amplifier offset at the load limit
+
+The offset row (sigma of 16 fixed-seed samples at tt, at most 2 mV) is missed at 2.20 mV in `signoff run
+signoff/kakrel.toml` on commit efff9b6, and a change of netlist order alone moves that figure, because the samples
+redraw: the same design read 1.78 mV before the slice DAC was rewritten, 2.03 mV over 48 samples and 1.85 mV over 96.
+A pair of diode-connected 21/0.5 um devices at 100 uA gives 1.53 mV of sigma alone over 64 samples, with little
+difference between L = 0.25 and 2 um at the same area, and the rest of the amplifier adds about 0.72 mV, most of it
+stage 2 (0.63 mV with the first pair made ideal). Three attempts, each over the same 48 samples at tt with
+`signoff sim ... la_offset --samples 48`:
+
+1. Loads of the first stage at four times the area (w = 5.73 um): 2.01 mV against 2.03 mV.
+2. First pair at W = 32 um: 1.66 mV, but the load on each receiver output rose to 113 to 119 fF over the corners.
+3. Stage 2's pair at twice the area (20/0.35 um) with the wide loads: 1.93 mV (2.10 mV over the 16 CI samples), and
+   the amplifier's bandwidth fell to 266 MHz at ss_hot.
+
+The first pair's area is bounded by the receiver's 100 fF load. What could still work is a degenerated first stage,
+whose source follows its gate and so hides part of a larger gate capacitance, at the cost of gain that ff_hot does
+not have to spare (35.3 dB against 30 dB). The row stands in signoff/pending with its best figure.
