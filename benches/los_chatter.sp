@@ -71,5 +71,9 @@ let los_transitions = mean(change * rising_window) * (points - 1)
 print los_transitions
 meas tran los_low_end find v(los) at=4.2u
 meas tran los_high_end find v(los) at=7.2u
+
+set wr_singlescale
+set wr_vecnames
+wrdata chatter.dat v(swing) v(los)
 .endc
 .end

@@ -125,6 +125,20 @@ def los_levels(run, corner="tt"):
     save(figure, "los_levels.png")
 
 
+def chatter(run, corner="ss_cold"):
+    time, swing, los = load(run / "los_chatter" / corner / "chatter.dat", 3)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 3.8), dpi=100, sharex=True)
+    upper.plot(1e6 * time, 1e3 * swing, linewidth=0.8)
+    upper.set_ylabel("swing at outp - outn (mV)")
+    upper.grid(True, alpha=0.3)
+    upper.set_title(f"Chatter run at {corner}: slow ramps of the modulation, 3.5 mV rms of noise")
+    lower.plot(1e6 * time, los, linewidth=0.8)
+    lower.set_ylabel("los (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(True, alpha=0.3)
+    save(figure, "los_chatter.png")
+
+
 def sensitivity(run, corner="tt", bits=40):
     time, light, data, _, _ = load(run / "sensitivity" / corner / "sensitivity.dat", 5)
     window = time < time[0] + bits * BIT_PERIOD
@@ -153,6 +167,7 @@ def main():
         eye(run, worst)
     calibration(run)
     los_levels(run)
+    chatter(run)
     sensitivity(run)
 
 

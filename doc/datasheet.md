@@ -326,6 +326,8 @@ the noise testbench times the transimpedance), and los makes exactly one transit
 At this noise the 0.3 us filter already keeps a single crossing, so the run shows that the detector does not
 chatter, not how much of the hysteresis that takes.
 
+![Chatter run at ss_cold](los_chatter.png)
+
 ![Loss-of-signal levels at tt](los_levels.png)
 
 ![Data at 2 uA](sensitivity.png)
