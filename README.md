@@ -198,12 +198,14 @@ The pictures of the other cells are in the datasheet.
 
 ## Crossings and mismatch
 
-`make crossings` runs the ac, comparator and offset testbenches once at ten crossings of the ranges that the
-locked corners leave out (slow and cold at high supply, fast and hot at high supply, passives against transistors,
-NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit d360ac5 with every cell drawn, missed only
-the bandwidth stretch, at 190.3 MHz (ff devices, 1.71 V, 105 C, passives high) and 193.1 MHz (fs devices, 1.71 V,
-105 C, passives high), against 200. The least saturation margin there is 58.9 mV (fs_hot), and calibration with
-nominal devices ends at least 12 codes from either end.
+`make crossings` runs the ac, comparator, offset, la_ac and los_levels testbenches once at ten crossings of the
+ranges that the locked corners leave out (slow and cold at high supply, fast and hot at high supply, passives against
+transistors, NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit 4a0c1d8, missed only the
+bandwidth stretch, at 190.3 MHz (ff devices, 1.71 V, 105 C, passives high) and 193.1 MHz (fs devices, 1.71 V, 105 C,
+passives high), against 200. The least saturation margin there is 58.9 mV (fs_hot), and calibration with nominal
+devices ends at least 12 codes from either end. The limiting amplifier keeps at least 34.4 dB and 379 MHz, the chain
+169 MHz, and the loss-of-signal levels stay inside their rows with nominal devices; the least hysteresis is 2.50 dB
+at ff devices, 1.89 V, -40 C with passives high, thinner than the 2.87 dB of the locked corners.
 
 The offset testbench also runs its 16 fixed-seed mismatch samples at ss_hot, ss_cold and ff_cold, where the
 systematic offset takes the most of the trim range or the transimpedance is highest. In the CI run above the final
@@ -303,32 +305,44 @@ beside it and an empty HOME, took 3 min 53 s on 8 cores and 1033 s of CPU (976 s
 /usr/bin/time around the whole of .ci/run. An earlier whole run on commit 60ed5e6 took 3 min 44 s and 981 s. On a
 2-core machine the same work needs about half its CPU time in wall time, near 9 minutes.
 
-The spec check's CPU time was cut by 3.5 times, with every row and sample kept. Both runs below are `/usr/bin/time -v
-signoff run signoff/kakrel.toml`, each from a build of its own commit, one after the other on the same 8-core machine
-with nothing else running:
+The limiting amplifier's testbenches were held to 30% of the spec check's CPU time. Both runs below are
+`/usr/bin/time -v taskset -c 0,1 signoff run ...` on the tree of commit c4c2db4, one after the other on this machine
+with nothing else running, on two cores as a small CI machine has them: signoff/kakrel.toml as it is, and a copy
+without the six new testbenches, their rows and their fault. The chip testbench carries the limiting amplifier in
+both. The tree before the amplifier (commit a8091ef, built on its own) ran in the same sitting.
 
-| Tree | Commit | CPU, user + system | Wall | Verdict |
-|---|---|---|---|---|
-| before the change (rx_pair and postamp1 drawn) | c146720 | 2971.5 s (2930.5 + 41.0) | 6 min 45 s | PASS |
-| after it (every cell drawn) | 60ed5e6 | 854.6 s (817.5 + 37.1) | 2 min 47 s | PASS |
-
-The share of each testbench is the wall time of its runs summed from the times of their run folders, so the
-OpenROAD flow, which runs on several threads, counts for less than its CPU time:
-
-| Testbench | Runs | Share before | Share after |
+| Configuration | CPU, user + system | Wall on 2 cores | Verdict |
 |---|---|---|---|
-| offset | 64 | 68.2% | 54.8% |
-| comparator | 21 | 19.7% | 21.4% |
-| chip | 5 | 8.1% | 7.4% |
-| flow | 1 | 2.5% | 10.8% |
-| ac, noise, supply, model, logic | 21 | 1.5% | 5.6% |
+| before the amplifier, commit a8091ef | 863.1 s (832.6 + 30.4) | 7 min 22 s | PASS |
+| signoff/kakrel.toml without the new testbenches | 996.6 s (967.4 + 29.2) | 8 min 28 s | PASS |
+| signoff/kakrel.toml | 1258.8 s (1220.1 + 38.6) | 10 min 51 s | OPEN (la_offset) |
 
-The offset testbench starts from the operating point with reset low and runs at a 1 ns step instead of ramping the
-supply at 0.1 ns, which cut a run from 30 to 8.4 s on the same netlists. The comparator testbench takes steps of up
-to 100 ps and the chip testbench 0.5 ns. Drawing every cell then made Magic's per-finger netlists about four times
-dearer to simulate (4,439 s of CPU for the spec check with the new decks), and the merge of parallel fingers back into
-one device each brought that down to the figure above. The longest single simulation is the chip testbench, about
-17 s of one core at each corner.
+The new testbenches add 26.3% (1258.8 against 996.6 s). The amplifier in the chip testbench adds another 133 s, so
+the whole spec check takes 1.46 times what it took before. The share of each testbench is the wall time of its runs
+summed from the times of their run folders, in the run of signoff/kakrel.toml above:
+
+| Testbench | Runs | Seconds | Share of the summed runs |
+|---|---|---|---|
+| offset | 64 | 444 | 40.1% |
+| chip | 5 | 228 | 20.6% |
+| comparator | 21 | 176 | 15.9% |
+| los_time | 5 | 67 | 6.1% |
+| sensitivity | 5 | 52 | 4.7% |
+| los_levels | 37 | 39 | 3.5% |
+| los_chatter | 5 | 33 | 3.0% |
+| la_ac | 5 | 21 | 1.9% |
+| la_offset | 16 | 12 | 1.1% |
+| ac, noise, supply | 15 | 22 | 2.0% |
+
+The chip testbench's runs went from 74 to 228 s, because the amplifier and detector add about 150 MOSFETs, as many as
+the receiver, and their edges shorten the steps during the data. The los_levels testbench finds its levels in one
+quasi-static transient instead of bisecting on operating points, the los_time testbench ends its weak light 900 ns
+after it starts, and the sensitivity and los_time testbenches take steps of up to 1 and 5 ns.
+
+Earlier, the spec check's CPU time was cut by 3.5 times, from 2971.5 s on commit c146720 to 854.6 s on commit
+60ed5e6 (8 cores), by starting the offset testbench from the operating point at a 1 ns step and by merging the
+extracted fingers back into one device each. The longest single simulation is now the chip testbench, about 45 s of
+one core at each corner.
 
 ## Ports
 
