@@ -200,7 +200,7 @@ The pictures of the other cells are in the datasheet.
 
 `make crossings` runs the ac, comparator, offset, la_ac and los_levels testbenches once at ten crossings of the
 ranges that the locked corners leave out (slow and cold at high supply, fast and hot at high supply, passives against
-transistors, NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit 4a0c1d8, missed only the
+transistors, NMOS against PMOS) and writes doc/crossings.md. Its last run, on commit 09e43f1, missed only the
 bandwidth stretch, at 190.3 MHz (ff devices, 1.71 V, 105 C, passives high) and 193.1 MHz (fs devices, 1.71 V, 105 C,
 passives high), against 200. The least saturation margin there is 58.9 mV (fs_hot), and calibration with nominal
 devices ends at least 12 codes from either end. The limiting amplifier keeps at least 34.4 dB and 379 MHz, the chain
