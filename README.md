@@ -42,48 +42,72 @@ so far.
 ## Results
 
 The datasheet ([Kakrel photocurrent receiver](doc/datasheet.md)) gives every row at every corner, the plots, the
-supply current and rejection, the overload recovery, the trim range and the model's long records. Every figure
-below comes from one CI run (`.ci/run`, which makes `make check`) on commit 81ed88d, copied from
-build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`. All eight
-configurations end in SIGNOFF PASS, and signoff/pending is empty. Every cell is simulated from its extracted
-layout (capacitance only), with the fingers of each device merged back into one device as its schematic writes it
-(layout/merge_fingers.py), so signoff reports every analog row as met without qualification. The model bandwidth row
-compares the Python model with the transistors at each corner, the logic rows come from RTL simulation, and the
+supply current and rejection, the overload recovery, the trim range, the limiting amplifier and the model's long
+records. Every figure below comes from one CI run (`.ci/run`, which makes `make check`) on commit da738d5, copied from
+build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`. Seven
+configurations end in SIGNOFF PASS and signoff/kakrel.toml in SIGNOFF OPEN, with the amplifier's offset the one row
+in signoff/pending. Every receiver cell is simulated from its extracted layout (capacitance only), with the fingers of
+each device merged back into one device as its schematic writes it (layout/merge_fingers.py). The limiting
+amplifier's and detector's cells are schematics, so signoff reports the rows of the testbenches that simulate them
+as met "on the schematic", and the receiver's own rows as met. The model bandwidth
+row compares the Python model with the transistors at each corner, the logic rows come from RTL simulation, and the
 slack and violation rows from the routed sar_cal.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential transimpedance at 1 MHz | at least 20 | 27.815 | kOhm | ff_hot | 27.815 | 53.054 | met |
-| -3 dB bandwidth of the transimpedance | at least 100 | 202.95 | MHz | ss_hot | 202.95 | 292.92 | met |
-| -3 dB bandwidth, stretch goal | at least 200 | 202.95 | MHz | ss_hot | 202.95 | 292.92 | met (stretch) |
-| spread of the 1 MHz transimpedance as Cpd steps 150, 300, 450 fF | at most 3 | 0.00054718 | % | ff_cold | 4.1281e-05 | 0.00054718 | met |
-| input-referred noise, 10 kHz to 100 MHz | at most 100 | 56.838 | nA | ss_hot | 56.838 | 56.838 | met |
-| input-referred noise, stretch goal | at most 50 | 56.838 | nA | ss_hot | 56.838 | 56.838 | missed (stretch) |
-| differential output offset after trim, magnitude | at most 20 | 8.8916 | mV | tt sample 7 | 0.19563 | 8.8916 | met |
-| differential output offset before trim, magnitude, printed alongside | no limit | 27.412 | mV | tt sample 1 | 9.5444 | 157.98 | measured (stretch) |
-| clock cycles from reset release to cal_done | at most 100 | 65.562 | cycles | ss_hot | 65.56 | 65.562 | met |
-| settled differential output change for 20 uA of light, after calibration | at least 400 | 764.8 | mV | tt | 764.8 | 764.8 | met |
-| vertical eye opening at the best sampling phase, 0 to 20 uA PRBS7 at 125 Mb/s after calibration | at least 250 | 525.22 | mV | ff_hot | 525.22 | 960.98 | met |
-| supply power during data, from a transient | at most 3 | 2.2164 | mW | tt | 2.2164 | 2.2164 | met |
-| model bandwidth against the transistors, magnitude of the difference | at most 10 | 5.1076 | % | ss_hot | 0.88976 | 5.1076 | met |
+| differential transimpedance at 1 MHz | at least 20 | 27.815 | kOhm | ff_hot | 27.815 | 53.053 | met |
+| -3 dB bandwidth of the transimpedance | at least 100 | 202.96 | MHz | ss_hot | 202.96 | 292.93 | met |
+| -3 dB bandwidth, stretch goal | at least 200 | 202.96 | MHz | ss_hot | 202.96 | 292.93 | met (stretch) |
+| spread of the 1 MHz transimpedance as Cpd steps 150, 300, 450 fF | at most 3 | 0.00054719 | % | ff_cold | 4.1281e-05 | 0.00054719 | met |
+| input-referred noise, 10 kHz to 100 MHz | at most 100 | 56.836 | nA | ss_hot | 56.836 | 56.836 | met |
+| input-referred noise, stretch goal | at most 50 | 56.836 | nA | ss_hot | 56.836 | 56.836 | missed (stretch) |
+| differential output offset after trim, magnitude | at most 20 | 8.8167 | mV | tt sample 9 | 0.063491 | 8.8167 | met |
+| differential output offset before trim, magnitude, printed alongside | no limit | 74.859 | mV | tt sample 1 | 0.26436 | 149.91 | measured (stretch) |
+| clock cycles from reset release to cal_done | at most 100 | 65.562 | cycles | ss_hot | 65.56 | 65.562 | met on the schematic |
+| settled differential output change for 20 uA of light, after calibration | at least 400 | 764.1 | mV | tt | 764.1 | 764.1 | met on the schematic |
+| vertical eye opening at the best sampling phase, 0 to 20 uA PRBS7 at 125 Mb/s after calibration | at least 250 | 523.94 | mV | ff_hot | 523.94 | 957.11 | met on the schematic |
+| supply power during data, from a transient | at most 3 | 2.2163 | mW | tt | 2.2163 | 2.2163 | met on the schematic |
+| model bandwidth against the transistors, magnitude of the difference | at most 10 | 5.1066 | % | ss_hot | 0.88931 | 5.1066 | met |
 | self-checking bench of the calibration logic around the receiver model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack of the routed logic | at least 0 | 0.5013 | ns | tt | 0.5013 | 0.5013 | met |
 | worst hold slack of the routed logic | at least 0 | 0.1054 | ns | tt | 0.1054 | 0.1054 | met |
 | DRC and routing violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | least vds - vdsat of the bias, receiver, trim DAC unit and post-amplifier devices, dark and with 20 uA of light | at least 50 | 53.788 | mV | ss_hot | 53.788 | 125.64 | met |
-| input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 65.759 | nA | ff_hot | 50.661 | 65.759 | met |
-| differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 8.8425 | mV | ff_cold sample 13 | 0.51448 | 8.8425 | met |
-| distance of the final trim code from 0 and 63 | at least 1 | 10 | codes | ff_cold sample 7 | 10 | 31 | met |
+| input-referred noise, 10 kHz to 100 MHz, at every corner | at most 100 | 65.755 | nA | ff_hot | 50.658 | 65.755 | met |
+| differential output offset after trim, magnitude, where the trim range is tightest | at most 20 | 9.9805 | mV | ss_hot sample 1 | 0.10257 | 9.9805 | met |
+| distance of the final trim code from 0 and 63 | at least 1 | 10 | codes | ff_cold sample 2 | 10 | 31 | met |
 | dark supply current on the final trim code at every corner, 3 mW at 1.89 V | at most 1587 | 1226.4 | uA | ff_cold | 1201.7 | 1226.4 | met |
-| differential output for 10 mV on vdd, worst of 1, 10 and 100 MHz | at most 10 | 7.2416 | mV | ss_cold | 2.9115 | 7.2416 | met |
-| dark differential output offset after calibration at every corner, nominal devices | at most 20 | 7.5408 | mV | ss_cold | 2.2997 | 7.5408 | met |
+| differential output for 10 mV on vdd, worst of 1, 10 and 100 MHz | at most 10 | 7.2441 | mV | ss_cold | 2.913 | 7.2441 | met |
+| dark differential output offset after calibration at every corner, nominal devices | at most 20 | 7.5345 | mV | ss_cold | 2.3023 | 7.5345 | met on the schematic |
 | input-referred offset sigma of the comparator | at most 2.5 | 1.7403 | mV | tt, sigma of 16 samples | 1.7403 | 1.7403 | met |
 | comparator output for +1 mV about its threshold, 50 MHz clock through cal_if | at least 1 | 1 | decision | tt | 1 | 1 | met |
 | comparator output for -1 mV about its threshold | at most 0 | 0 | decision | tt | 0 | 0 | met |
 | decisions lost during the reset phase | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | comparator clock to a resolved 1 mV decision, within the 10 ns evaluate phase | at most 8 | 5.895 | ns | ss_hot | 2.77 | 5.895 | met |
-| differential output offset after trim, magnitude, at ss_cold | at most 20 | 10.809 | mV | ss_cold sample 5 | 0.88566 | 10.809 | met |
+| differential output offset after trim, magnitude, at ss_cold | at most 20 | 10.17 | mV | ss_cold sample 10 | 3.1773 | 10.17 | met |
+| limiting amplifier small-signal gain, outp/outn to the third stage | at least 30 | 35.265 | dB | ff_hot | 35.265 | 46.454 | met on the schematic |
+| limiting amplifier -3 dB bandwidth alone, outp/outn to the third stage | at least 300 | 402.69 | MHz | ss_hot | 402.69 | 558.92 | met on the schematic |
+| -3 dB bandwidth from the photocurrent to the third stage | at least 150 | 181.4 | MHz | ss_hot | 181.4 | 259.24 | met on the schematic |
+| coupling high-pass corner | at most 150 | 131.26 | kHz | ff_cold | 77.943 | 131.26 | met on the schematic |
+| load on each receiver output from the coupling and the amplifier, most from 100 MHz to 1 GHz | at most 100 | 86.582 | fF | ss_cold | 83.274 | 86.582 | met on the schematic |
+| limiting amplifier input-referred offset sigma | at most 2 | 2.2041 | mV | tt, sigma of 16 samples | 2.2041 | 2.2041 | missed on the schematic |
+| wrong decisions of data over the last 120 bits of 0 to 2 uA PRBS7 at 125 Mb/s | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| wrong decisions of data after the first 30 bits of the chip testbench's 0 to 20 uA PRBS7 | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| los high while dark, at the end of the calibration | at least 1 | 1 | level | tt | 1 | 1 | met on the schematic |
+| los high at any time during the last 64 bits of the chip testbench's data | at most 0 | 0 | level | tt | 0 | 0 | met on the schematic |
+| PRBS7 light, peak to peak, at which los asserts, default los_th, slice -7, 0 and +7 | at least 0.4, at most 1.2 | 0.50694 | uA | ss_cold | 0.50694 | 0.88075 | met on the schematic |
+| PRBS7 light, peak to peak, at which los deasserts, default los_th, slice -7, 0 and +7 | at most 2 | 1.3609 | uA | ff_hot | 0.70787 | 1.3609 | met on the schematic |
+| los hysteresis, default los_th, slice -7, 0 and +7 | at least 2, at most 6 | 2.8655 | dB | ss_cold | 2.8655 | 3.7798 | met on the schematic |
+| los assert level over mismatch | at least 0.4, at most 1.2 | 0.43266 | uA | ss_cold sample 16 | 0.43266 | 1.0173 | met on the schematic |
+| los deassert level over mismatch | at most 2 | 1.5359 | uA | ff_hot sample 12 | 0.64437 | 1.5359 | met on the schematic |
+| los hysteresis over mismatch | at least 2, at most 6 | 2.3489 | dB | ss_cold sample 10 | 2.3489 | 5.1433 | met on the schematic |
+| los transitions on a slow ramp of the light down through the assert level, and on one back up through the deassert level, with noise | at least 1, at most 1 | 1 | transitions | tt | 1 | 1 | met on the schematic |
+| los assert after 0 to 20 uA PRBS7 goes dark | at most 5 | 0.6911 | us | ff_hot | 0.338 | 0.6911 | met on the schematic |
+| los deassert after 0 to 2 uA PRBS7 appears | at most 5 | 0.644 | us | ss_cold | 0.312 | 0.644 | met on the schematic |
+| transitions of dout and data while los is high with squelch_en high | at most 0 | 0 | transitions | tt | 0 | 0 | met on the schematic |
+| dout_p - dout_n peak to peak into 100 fF per side | at least 400 | 594.36 | mV | ff_cold | 594.36 | 824.54 | met on the schematic |
+| power of the limiting amplifier and detector from vdd_la during data | at most 2.5 | 1.6773 | mW | tt | 1.6773 | 1.6773 | met on the schematic |
 
 Each drawn cell passes its own configuration in the same run, at tt, ss_hot and ff_hot on the extracted netlist,
 and each but rx_pair has a planted layout fault that LVS catches:
@@ -94,7 +118,7 @@ and each but rx_pair has a planted layout fault that LVS catches:
 | signoff/postamp1.toml | clean | match | 86.2 fF | 752 um2 | gain 2.74 (2.5 to 4), pole 544 MHz (at least 300) |
 | signoff/postamp2.toml | clean | match | 120.2 fF | 1025 um2 | gain 2.74 (2.5 to 4), pole 513 MHz into 100 fF and the comparator (at least 300) |
 | signoff/trim_dac.toml | clean | match | 1130.9 fF | 3548 um2 | worst bit against its binary weight 0.19% (at most 1%) |
-| signoff/bias.toml | clean | match | 1395.2 fF | 5910 um2 | shunt sink 43.0 uA (36 to 48), input sink copy 76.6 uA (70 to 84), DAC unit 391 nA (350 to 440) |
+| signoff/bias.toml | clean | match | 1403.5 fF | 5910 um2 | shunt sink 43.0 uA (36 to 48), input sink copy 76.6 uA (70 to 84), DAC unit 391 nA (350 to 440), limiting amplifier sink 20.3 to 20.4 uA (18 to 22) |
 | signoff/comparator.toml | clean | match | 83.5 fF | 509 um2 | +1 mV decided high and -1 mV low at 50 MHz through cal_if |
 | signoff/cal_if.toml | clean | match | 121.2 fF | 631 um2 | driver delay into the trim DAC's switches 0.39 ns (at most 1) |
 
@@ -105,7 +129,8 @@ and each but rx_pair has a planted layout fault that LVS catches:
 The stretch rows are printed and gate nothing. The bandwidth stretch (200 MHz) is met at every corner, 203.0 MHz
 at ss_hot, and the noise stretch (50 nA at ss_hot) is missed at 56.8 nA. The bias cell gives 25 nA of that, and
 without it 50.8 nA would remain, so the stretch needs a quieter input stage than the headroom at ss_cold allows
-(note Noise stretch out of reach with this input stage). signoff/pending, which CI prints on every run, is empty.
+(note Noise stretch out of reach with this input stage). signoff/pending, which CI prints on every run, holds one
+row, the limiting amplifier's offset.
 
 ## Gain and bandwidth
 
@@ -151,7 +176,7 @@ bc564f1, the circuits of the CI run above.
 The limiting amplifier takes outp and outn through 1 pF coupling capacitors, biased from vcm_la by 1.39 MOhm, so
 it decides each bit about the mean of the light. The high-pass corner is 78 to 131 kHz, and clamps hold the inputs
 at vcm_la while cal_done is low. Three cascoded, resistively loaded NMOS stages give 35.3 to 46.5 dB and at least
-403 MHz from outp and outn, and the chain from the photocurrent keeps at least 181 MHz. Each receiver output sees
+402 MHz from outp and outn, and the chain from the photocurrent keeps at least 181 MHz. Each receiver output sees
 at most 86.6 fF at 100 MHz to 1 GHz (97.3 fF at 10 MHz). The slice DAC moves the threshold by about 3 mV a step
 (codes -7 to +7), la_out drives dout_p and dout_n as CML into 100 fF each (at least 594 mV peak to peak) and data
 as CMOS, and 0 to 2 uA of PRBS7 is decided without error at every corner. The amplifier and the detector take
@@ -270,7 +295,7 @@ aimed at the short los_levels testbench.
 | tests/faults/bias_column_on_wrong_bus.patch | a column of xmp2 units wired as xmp1 (75 units against 25) | LVS of bias |
 | tests/faults/comparator_gate_on_inn_level.patch | the gate stub of an xm1 half on the level of the inn track, which shorts the inputs | LVS of comparator |
 | tests/faults/cal_if_enable_on_gate_net.patch | the enable inverter's output wired onto the clock gate's net | LVS of cal_if |
-| tests/faults/los_hysteresis_mirror_one_to_one.patch | the detector's reference mirror typed 1:1 instead of 2:1 | los_assert row (0.29 to 0.34 uA) |
+| tests/faults/los_hysteresis_mirror_one_to_one.patch | the detector's reference mirror typed 1:1 instead of 2:1 | los_assert row (8 of its 15 values under 0.4 uA, down to 0.29 uA) |
 
 One more slip is kept as a listed case outside CI: tests/faults/los_hysteresis_unit_doubled.patch types the
 hysteresis unit with the fixed pair's two units. The nominal hysteresis row does not catch it (4.2 to 5.5 dB at tt,
@@ -300,10 +325,10 @@ On a fresh machine `make chip` and `make check` each install the Python packages
 Debian tools that the flow and the planted faults call (patch, time, python3-yaml) before anything else, so these
 two commands are all the set-up there is.
 
-`.ci/run` installs what it needs and runs `make check`. Its run on commit 81ed88d, on a clean clone with ../shared
-beside it and an empty HOME, took 3 min 53 s on 8 cores and 1033 s of CPU (976 s user, 56 s system), measured with
-/usr/bin/time around the whole of .ci/run. An earlier whole run on commit 60ed5e6 took 3 min 44 s and 981 s. On a
-2-core machine the same work needs about half its CPU time in wall time, near 9 minutes.
+`.ci/run` installs what it needs and runs `make check`. Its run on commit da738d5, on a clean clone with ../shared
+beside it and an empty HOME, took 5 min 0 s on 8 cores and 1518.9 s of CPU (1461.8 s user, 57.1 s system), measured
+with /usr/bin/time around the whole of .ci/run. The run on commit 81ed88d, before the limiting amplifier, took
+3 min 53 s and 1033 s. On a 2-core machine the same work needs about half its CPU time in wall time, near 13 minutes.
 
 The limiting amplifier's testbenches were held to 30% of the spec check's CPU time. Both runs below are
 `/usr/bin/time -v taskset -c 0,1 signoff run ...` on the tree of commit c4c2db4, one after the other on this machine
