@@ -301,7 +301,7 @@ One more slip is kept as a listed case outside CI: tests/faults/los_hysteresis_u
 hysteresis unit with the fixed pair's two units. The nominal hysteresis row does not catch it (4.2 to 5.5 dB at tt,
 ff_hot and ss_cold, against 2 to 6 dB). The mismatch row does, with 6 of the 48 values at ff_hot above 6 dB (up to
 7.19 dB, `signoff sim signoff/kakrel.toml los_levels --corner ff_hot --samples 16` on a patched copy of commit
-efff9b6), but a fault entry on that row would rerun its 32 samples in every CI run.
+79bcc86), but a fault entry on that row would rerun its 32 samples in every CI run.
 
 ## Running
 

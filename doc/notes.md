@@ -304,10 +304,11 @@ units are now 5 uA (one bias mirror unit), about 4 mV a step at tt (3.4 mV at ss
 With 4 mV slice steps, code +-7 put about 137 mV of DC on the first stage's outputs, and stage 2 ran within 0.16 V
 of its limit. Its gain then fell for small signals more than for large ones, so both loss-of-signal levels rose by
 1.4 to 2 times and the hysteresis shrank: ss_cold sample 10 at slice +7 gave 1.98 dB against 2 dB, and the assert
-level reached 1.17 uA against 1.2 uA (`signoff sim signoff/kakrel.toml los_levels --corner ss_cold --samples 16` on
-the tree of commit 645ec5f with the 5 uA units). The replicas carry no slice DC, so the reference cannot follow it.
-The slice units are now 3.75 uA, about 3 mV a step (2.9 mV at tt, 2.4 mV at ss_cold, 3.5 mV at ff_hot), and the same
-run gives at least 2.35 dB of hysteresis and at most 0.92 uA for the assert at ss_cold. The reference string was then
+level reached 1.17 uA against 1.2 uA (`signoff sim signoff/kakrel.toml los_levels --corner ss_cold --samples 16`
+with the 5 uA units, on the uncommitted tree that became commit 645ec5f). The replicas carry no slice DC, so the
+reference cannot follow it. The slice units are now 3.75 uA, about 3 mV a step (2.9 mV at tt, 2.4 mV at ss_cold,
+3.5 mV at ff_hot), and the same run gives at least 2.35 dB of hysteresis and at most 0.92 uA for the assert at
+ss_cold (commit 645ec5f). The reference string was then
 made 5% longer, so that the lowest assert level over the ss_cold and ff_hot samples moved from 0.417 to 0.433 uA
 while the highest stayed at 1.02 uA.
 
@@ -340,7 +341,7 @@ replicas copy their W/L at an eighth of the current, and the replica's gain is 0
 ## Full-scale light deasserts los slowly at ss_cold
 
 The first chip testbench judged los from bit 30 of the full-scale data and failed at ss_cold, where los fell 350 ns
-after the pattern started (`signoff run signoff/kakrel.toml` on commit efff9b6). The rectifier follows stage 2,
+after the pattern started (`signoff run signoff/kakrel.toml` on commit 79bcc86). The rectifier follows stage 2,
 which limits, so full-scale light raises the filtered level only about 1.3 times as far as the threshold, and the
 0.3 us filter needs about a time constant to get there. The deassert time has its own row (0.6 us at most over the
 corners, limit 5 us), so the chip testbench now judges los over the last 64 bits of its data.
@@ -348,7 +349,7 @@ corners, limit 5 us), so the chip testbench now judges los over the last 64 bits
 ## Amplifier offset at the load limit
 
 The offset row (sigma of 16 fixed-seed samples at tt, at most 2 mV) is missed at 2.20 mV in `signoff run
-signoff/kakrel.toml` on commit efff9b6, and a change of netlist order alone moves that figure, because the samples
+signoff/kakrel.toml` on commit 79bcc86, and a change of netlist order alone moves that figure, because the samples
 redraw: the same design read 1.78 mV before the slice DAC was rewritten, 2.03 mV over 48 samples and 1.85 mV over 96.
 A pair of diode-connected 21/0.5 um devices at 100 uA gives 1.53 mV of sigma alone over 64 samples, with little
 difference between L = 0.25 and 2 um at the same area, and the rest of the amplifier adds about 0.72 mV, most of it
