@@ -307,10 +307,9 @@ of its limit. Its gain then fell for small signals more than for large ones, so 
 level reached 1.17 uA against 1.2 uA (`signoff sim signoff/kakrel.toml los_levels --corner ss_cold --samples 16`
 with the 5 uA units, on the uncommitted tree that became commit 645ec5f). The replicas carry no slice DC, so the
 reference cannot follow it. The slice units are now 3.75 uA, about 3 mV a step (2.9 mV at tt, 2.4 mV at ss_cold,
-3.5 mV at ff_hot), and the same run gives at least 2.35 dB of hysteresis and at most 0.92 uA for the assert at
-ss_cold (commit 645ec5f). The reference string was then
-made 5% longer, so that the lowest assert level over the ss_cold and ff_hot samples moved from 0.417 to 0.433 uA
-while the highest stayed at 1.02 uA.
+3.5 mV at ff_hot), and the reference string is 5% longer, so that the lowest assert level over the ss_cold and
+ff_hot samples moved from 0.417 to 0.433 uA and the highest from 0.99 to 1.02 uA. On commit 645ec5f the ss_cold
+samples give at least 2.35 dB of hysteresis and at most 0.92 uA for the assert.
 
 ## Loss-of-signal levels by operating points were too slow
 
