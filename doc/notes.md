@@ -297,7 +297,8 @@ bandwidth was 357 MHz, so stages 2 and 3 run at 210 uA into 3.8 kOhm (396 MHz at
 ## Slice DAC step
 
 With 7 uA units the slice step was 5.5 to 6 mV at the amplifier input once the first stage had its final size. The
-units are now 5 uA (one bias mirror unit), about 4 mV a step at tt (3.4 mV at ss_cold and 4.6 mV at ff_hot).
+units became 5 uA (one bias mirror unit), about 4 mV a step at tt (3.4 mV at ss_cold and 4.6 mV at ff_hot), and
+later 3.75 uA (note Slice codes +-7 compressed stage 2).
 
 ## Slice codes +-7 compressed stage 2
 
