@@ -9,11 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.eye import EyeError, measure_eye  # noqa: E402
+from model.eye import EyeError, count_errors, measure_eye  # noqa: E402
 
 BIT_PERIOD = 8e-9
 PATTERN_BITS = 127
 EYE_BITS = 100
+# data is judged after the first 30 bits
+DATA_SKIPPED_BITS = 30
 
 
 class PostError(Exception):
@@ -77,6 +79,29 @@ def eye_figures(signoff_dir):
     return {"eye_mv": eye.opening * 1e3, "eye_phase_ns": eye.phase * 1e9}
 
 
+def half_supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise PostError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is '{text}'") from None
+    if not 1.0 < vdd < 2.5:
+        raise PostError(f"SIGNOFF_VDD is {vdd} V")
+    return vdd / 2
+
+
+def chip_data_figures(directory, half):
+    time, light, data = read_wrdata(directory / "data.dat", columns=2)
+    try:
+        decisions = count_errors(time, data, light, BIT_PERIOD, half,
+                                 PATTERN_BITS - DATA_SKIPPED_BITS, pattern_bits=PATTERN_BITS)
+    except EyeError as error:
+        raise PostError(f"data.dat: {error}") from None
+    return {"data_errors": decisions.errors}
+
+
 def _is_number(text):
     try:
         float(text)
@@ -92,14 +117,10 @@ def main():
         return 2
 
     # no figure is printed unless every one of them was measured
-    # la_post reaches this file as benches.chip_post, whose PostError is its own class
-    from benches.chip_post import PostError as ImportedPostError
-    from benches.la_post import chip_data_figures, half_supply
-
     try:
         figures = eye_figures(Path(directory))
         figures.update(chip_data_figures(Path(directory), half_supply()))
-    except (PostError, ImportedPostError) as error:
+    except PostError as error:
         print(f"chip_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

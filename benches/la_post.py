@@ -10,27 +10,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.chip_post import PostError, read_wrdata  # noqa: E402
-from model.eye import EyeError, count_errors, measure_eye  # noqa: E402
+from benches.chip_post import BIT_PERIOD, PATTERN_BITS, PostError, half_supply, read_wrdata  # noqa: E402
+from model.eye import EyeError, count_errors, crossings, measure_eye  # noqa: E402
 
-BIT_PERIOD = 8e-9
-PATTERN_BITS = 127
 # the first bits of the sensitivity pattern fill the amplifier's pipeline
 SENSITIVITY_BITS = 120
-# the chip's data is judged after the first 30 bits
-CHIP_SKIPPED_BITS = 30
-
-
-def crossings(time, values, level, rising):
-    """Times at which `values` crosses `level` upwards (rising) or downwards."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    above = values > level
-    where = np.flatnonzero(above[1:] != above[:-1])
-    where = where[above[where + 1] == rising]
-    before, after = values[where], values[where + 1]
-    fraction = (level - before) / (after - before)
-    return time[where] + fraction * (time[where + 1] - time[where])
 
 
 def transitions(time, values, level, start, stop):
@@ -43,18 +27,18 @@ def transitions(time, values, level, start, stop):
     return int((above[1:] != above[:-1]).sum())
 
 
-def los_times(time, los, half_supply, dark_at, weak_at):
+def los_times(time, los, half, dark_at, weak_at):
     """Assert time after the light goes dark and deassert time after weak light appears."""
     if not dark_at < weak_at:
         raise PostError(f"dark at {dark_at} s is not before weak light at {weak_at} s")
     level_before = np.interp(dark_at, time, los)
-    if level_before > half_supply:
+    if level_before > half:
         raise PostError("los is high during the full-scale data, just before the light goes dark")
-    rises = crossings(time, los, half_supply, rising=True)
+    rises = crossings(time, los, half, rising=True)
     rises = rises[(rises > dark_at) & (rises < weak_at)]
     if rises.size == 0:
         raise PostError(f"los did not assert within {(weak_at - dark_at) * 1e6:.3g} us of dark")
-    falls = crossings(time, los, half_supply, rising=False)
+    falls = crossings(time, los, half, rising=False)
     early = falls[(falls > rises[0]) & (falls < weak_at)]
     if early.size:
         raise PostError(f"los fell again {(early[0] - dark_at) * 1e6:.3g} us after dark")
@@ -63,19 +47,6 @@ def los_times(time, los, half_supply, dark_at, weak_at):
         raise PostError(f"los did not deassert within {(time[-1] - weak_at) * 1e6:.3g} us "
                         f"of weak light")
     return rises[0] - dark_at, falls[0] - weak_at
-
-
-def half_supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
-        raise PostError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise PostError(f"SIGNOFF_VDD is '{text}'") from None
-    if not 1.0 < vdd < 2.5:
-        raise PostError(f"SIGNOFF_VDD is {vdd} V")
-    return vdd / 2
 
 
 def sensitivity_figures(directory, half):
@@ -102,19 +73,9 @@ def los_time_figures(directory, half, dark_at, weak_at):
             "squelch_transitions": count}
 
 
-def chip_data_figures(directory, half):
-    time, light, data = read_wrdata(directory / "data.dat", columns=2)
-    try:
-        decisions = count_errors(time, data, light, BIT_PERIOD, half,
-                                 PATTERN_BITS - CHIP_SKIPPED_BITS, pattern_bits=PATTERN_BITS)
-    except EyeError as error:
-        raise PostError(f"data.dat: {error}") from None
-    return {"data_errors": decisions.errors}
-
-
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("sensitivity", "los_time", "chip"):
-        print("usage: la_post.py sensitivity | los_time | chip", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in ("sensitivity", "los_time"):
+        print("usage: la_post.py sensitivity | los_time", file=sys.stderr)
         return 2
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -127,8 +88,6 @@ def main(arguments):
         half = half_supply()
         if arguments[0] == "sensitivity":
             figures = sensitivity_figures(directory, half)
-        elif arguments[0] == "chip":
-            figures = chip_data_figures(directory, half)
         else:
             figures = los_time_figures(directory, half, *read_times(directory))
     except PostError as error:

@@ -85,14 +85,14 @@ def _samples(time, output, current, bit_period, bits, current_time, start,
     threshold = 0.5 * peak
 
     # bit grid
-    crossings = _crossings(current_time, current, threshold)
-    if crossings.size == 0:
+    edges = crossings(current_time, current, threshold)
+    if edges.size == 0:
         raise EyeError("input current has no transitions")
-    first = crossings[0] if start is None else float(start)
-    index = np.round((crossings - first) / bit_period)
+    first = edges[0] if start is None else float(start)
+    index = np.round((edges - first) / bit_period)
     if start is None:
-        first = np.mean(crossings - index * bit_period)
-    misfit = np.abs(crossings - first - index * bit_period).max()
+        first = np.mean(edges - index * bit_period)
+    misfit = np.abs(edges - first - index * bit_period).max()
     if misfit > 0.25 * bit_period:
         raise EyeError(f"input transitions are {misfit * 1e9:.3g} ns off the "
                        f"{bit_period * 1e9:.3g} ns bit grid")
@@ -159,9 +159,15 @@ def _increasing(time, name):
         raise EyeError(f"{name} does not advance")
 
 
-def _crossings(time, values, threshold):
+def crossings(time, values, threshold, rising=None):
+    """Interpolated times at which `values` crosses `threshold`: upwards only when
+    rising is True, downwards only when it is False, either way when it is None."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
     above = values > threshold
     where = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        where = where[above[where + 1] == rising]
     before, after = values[where], values[where + 1]
     fraction = (threshold - before) / (after - before)
     return time[where] + fraction * (time[where + 1] - time[where])

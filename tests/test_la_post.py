@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import chip_post  # noqa: E402
 from benches.chip_post import PostError  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("la_post", ROOT / "benches" / "la_post.py")
@@ -131,15 +132,15 @@ def test_missing_record_fails(tmp_path):
     with pytest.raises(PostError):
         la_post.sensitivity_figures(tmp_path, HALF)
     with pytest.raises(PostError):
-        la_post.chip_data_figures(tmp_path, HALF)
+        chip_post.chip_data_figures(tmp_path, HALF)
 
 
 def test_half_supply_from_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    assert la_post.half_supply() == pytest.approx(0.855)
+    assert chip_post.half_supply() == pytest.approx(0.855)
     monkeypatch.setenv("SIGNOFF_VDD", "1710")
     with pytest.raises(PostError):
-        la_post.half_supply()
+        chip_post.half_supply()
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(PostError):
-        la_post.half_supply()
+        chip_post.half_supply()
