@@ -61,7 +61,8 @@ let supply_power = -v(vdd) * vdd#branch
 meas tran data_power avg supply_power from=$&data_from to=$&data_to
 
 * los high while dark, at the end of the calibration, and low over the last 64 bits of the
-* data. Full-scale light takes up to about 0.35 us to deassert it, at ss_cold.
+* data. After the long dark of the calibration, los is given the lit step and the first 63
+* bits to deassert. When it falls is not measured here.
 meas tran los_dark_v find v(los) at=$&dark_at
 meas tran los_data_v max v(los) from=$&los_judged_from to=$&data_to
 let los_dark = los_dark_v gt half_supply

@@ -69,7 +69,7 @@ DECISIONS = [
 ]
 LOS_TIMES = [
     ("assert after 0 to 20 uA PRBS7 goes dark (us)", "los_assert_us"),
-    ("deassert after 0 to 2 uA PRBS7 appears (us)", "los_deassert_us"),
+    ("deassert after 0 to 2 uA PRBS7 appears 3.5 us after full-scale light goes dark (us)", "los_deassert_us"),
     ("dout and data transitions while squelched", "squelch_transitions"),
 ]
 # los_levels prints each figure once for each slice code, in this order
@@ -278,7 +278,8 @@ def generated(project):
     text += corner_table(spec, "la_ac", AMPLIFIER, "Figure")
     text += ["", "### Decisions at 2 uA (sensitivity testbench)", ""]
     text += corner_table(spec, "sensitivity", DECISIONS, "Figure")
-    text += ["", "### Loss-of-signal levels, nominal devices, default los_th (los_levels testbench)", ""]
+    text += ["", "### Loss-of-signal levels in quasi-static square-wave light, peak to peak, nominal devices, "
+             "default los_th (los_levels testbench)", ""]
     text += los_levels_table(spec)
     text += ["", "### Loss-of-signal times with squelch_en high (los_time testbench)", ""]
     text += corner_table(spec, "los_time", LOS_TIMES, "Figure")

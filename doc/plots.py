@@ -116,7 +116,7 @@ def los_levels(run, corner="tt"):
     axes.plot(light, 1e3 * rectified, label="rectified level")
     axes.plot(light, 1e3 * reference_low, "--", label="reference, los low (asserts below)")
     axes.plot(light, 1e3 * reference_high, ":", label="reference, los high (deasserts above)")
-    axes.set_xlabel("PRBS7 light, peak to peak (uA)")
+    axes.set_xlabel("quasi-static square-wave light, peak to peak (uA)")
     axes.set_ylabel("filtered level (mV)")
     axes.set_xlim(0, 2.5)
     axes.grid(True, alpha=0.3)

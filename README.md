@@ -185,12 +185,15 @@ as CMOS, and 0 to 2 uA of PRBS7 is decided without error at every corner. The am
 The loss-of-signal detector rectifies stage 2's output behind its own 100 ns high-pass and compares it with the
 same rectifier fed through replicas of stages 1 and 2 from a reference current in a res_high_po string, so the
 threshold follows the receiver's load resistors. While los is high the reference current is 1.5 times larger, which
-is the 3.5 dB of hysteresis. At the default los_th, los asserts at 0.43 to 1.02 uA of PRBS7 light and deasserts at
-most at 1.54 uA, with 2.35 to 5.14 dB of hysteresis, at every corner, over the 16 samples at ff_hot and ss_cold and
-at slice -7, 0 and +7. It asserts 0.34 to 0.69 us after full-scale light goes dark and deasserts 0.31 to 0.64 us
-after 0 to 2 uA appears. With squelch_en high, dout and data hold still while los is high. None of these blocks has
-a feedback amplifier or a self-biased stage; the chatter testbench ramps the light through both levels with noise,
-and los makes exactly one transition each way.
+is the 3.5 dB of hysteresis. At the default los_th, los asserts at 0.43 to 1.02 uA of quasi-static square-wave
+light, peak to peak, and deasserts at most at 1.54 uA, with 2.35 to 5.14 dB of hysteresis, at every corner, over the
+16 samples at ff_hot and ss_cold and at slice -7, 0 and +7. PRBS7 at 125 Mb/s needs somewhat more light than these
+levels. los asserts 0.34 to 0.69 us after full-scale light goes dark, and deasserts 0.31 to 0.64 us after 0 to 2 uA
+PRBS7 appears 3.5 us after full-scale light goes dark. Light that appears after a longer dark period, such as the
+first light after cal_done, deasserts los later, because the step of its mean through the coupling holds stages 1
+and 2 at their limit until the coupling settles. With squelch_en high, dout and data hold still while los is high.
+None of these blocks has a feedback amplifier or a self-biased stage; the chatter testbench ramps the light through
+both levels with noise, and los makes exactly one transition each way.
 
 The amplifier's input-referred offset is the one open row: 2.20 mV of sigma over the 16 fixed-seed samples at tt
 against 2 mV. The first pair's area, which sets the offset, is bounded by the receiver's 100 fF load, and the three
@@ -374,7 +377,7 @@ one core at each corner.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.80 V nominal, 1.71 to 1.89 V, -40 to 105 C |
-| pd | analog in | photodiode cathode side, sits near 0.42 V; light pulls current out of the pin |
+| pd | analog in | photodiode cathode side, sits near 0.42 V and expects the 10 kOhm shunt; light pulls current out of the pin |
 | ibias | analog in | 20 uA bench current into an NMOS diode |
 | clk | in | 50 MHz clock |
 | rst_n | in | active low; its release starts the calibration |
@@ -391,8 +394,11 @@ one core at each corner.
 
 The photodiode must be dark from before rst_n is released until cal_done rises, because the search takes any
 current at pd for offset. Steady light of 20 uA during the search drives the code to 63 and leaves about 0.5 V of
-error once the light goes off. rst_n must stay low for at least 1 us after vdd and ibias are up, which is the
-time the bias filters and the replica low-pass need to settle.
+error once the light goes off. The trim holds at the temperature and supply of the calibration. The code is held
+until the next reset, and with it held, a later move across the temperature or supply range takes the offset past
+20 mV. Calibrate again (rst_n low, then released with the photodiode dark) after such a move. rst_n must stay low
+for at least 1 us after vdd and ibias are up, which is the time the bias filters and the replica low-pass need to
+settle.
 
 ## Calibration
 

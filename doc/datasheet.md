@@ -20,7 +20,7 @@ the detector are schematics so far.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.80 V nominal |
-| pd | analog in | photodiode, sits near 0.42 V; light pulls current out of the pin |
+| pd | analog in | photodiode, sits near 0.42 V and expects the 10 kOhm shunt; light pulls current out of the pin |
 | ibias | analog in | 20 uA bias current into an NMOS diode |
 | clk | in | 50 MHz clock for the calibration logic and the comparator |
 | rst_n | in | active low; its release starts the calibration |
@@ -42,14 +42,19 @@ the detector are schematics so far.
 | supply, vdd and vdd_la | 1.71 to 1.89 V |
 | temperature | -40 to 105 C |
 | photodiode capacitance | 150 to 450 fF (300 fF nominal) |
+| photodiode shunt | 10 kOhm (9 to 11 kOhm covered, Records outside CI) |
 | light | 0 to 20 uA, 125 Mb/s |
 | output load | 100 fF per side at outp and outn, or the limiting amplifier; 100 fF per side at dout_p and dout_n |
 | bias current | 20 uA |
 | reset | rst_n low for at least 1 us after vdd and ibias are up |
 
+Without the shunt the trim search runs to the end of its range and the offset is left untrimmed.
+
 The photodiode must be dark from before rst_n is released until cal_done rises, because the search takes any
 current at pd for offset. cal_done rises 66 clock cycles after the release of rst_n, and the comparator clock then
-stops, so no kickback reaches the data.
+stops, so no kickback reaches the data. The trim holds at the temperature and supply of the calibration. The code is
+held until the next reset, and with it held, a later move across the temperature or supply range takes the offset
+past 20 mV. Calibrate again (rst_n low, then released with the photodiode dark) after such a move.
 
 ## Results
 
@@ -340,10 +345,15 @@ behind the receiver's extracted cells. It takes the coupling and the detector's 
 as a symmetric square wave, forces the amplifier's input and the rectifier's input through slow ramps, and lets the
 comparator with its hysteresis make each decision on the filtered levels. The receiver's transimpedance is measured
 in the same run by steps of 1 uA about the balanced output, and the levels are referred to light through it. The
-los_time testbench checks the same levels on the whole chain with real PRBS7 light: los deasserts on 0 to 2 uA, and
-asserts after 0 to 20 uA goes dark, from the trimmed operating point with the coupling charged at the full-scale
-mean. The 100 ns high-pass keeps the coupling's baseline out of the rectifier, so the assert takes well under a
-microsecond at every corner.
+levels in the rows and tables are therefore levels of quasi-static square-wave light, peak to peak. PRBS7 at
+125 Mb/s needs somewhat more light than these levels.
+
+The los_time testbench runs the whole chain with PRBS7 light at 125 Mb/s. It starts from the trimmed operating
+point with the coupling charged at the full-scale mean, sends 600 ns of 0 to 20 uA, and then goes dark. It times
+the assert from the moment the light goes dark, and the deassert after 0 to 2 uA PRBS7 appears 3.5 us after
+full-scale light goes dark. The 100 ns high-pass keeps the coupling's baseline out of the rectifier, so the assert takes well under a microsecond at every
+corner. Light that appears after a longer dark period, such as the first light after cal_done, deasserts los later,
+because the step of its mean through the coupling holds stages 1 and 2 at their limit until the coupling settles.
 
 The amplifier's input-referred offset is the one row not met: its sigma over the 16 fixed-seed samples at tt is
 2.20 mV against 2 mV in the run above. The first pair's gate area sets it, and that area is bounded by the
@@ -352,8 +362,9 @@ capacitor. It stands in signoff/pending with its attempts in the design notes.
 
 In the chip testbench the limiting amplifier hangs on outp and outn beside the 100 fF bench loads, so the
 receiver's rows there keep their bench loads and carry the amplifier's load as well. Data is judged after the first
-30 bits of the full-scale pattern and los over its last 64 bits, because full-scale light takes up to about 0.35 us
-to deassert los at ss_cold.
+30 bits of the full-scale pattern and los over its last 64 bits. After the dark of the calibration, los thus has the
+200 ns lit step, which ends 100 ns before the data, and the first 63 bits of the data to deassert. The testbench
+does not measure when los falls.
 
 ## Model records
 
