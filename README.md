@@ -43,7 +43,7 @@ so far.
 
 The datasheet ([Kakrel photocurrent receiver](doc/datasheet.md)) gives every row at every corner, the plots, the
 supply current and rejection, the overload recovery, the trim range, the limiting amplifier and the model's long
-records. Every figure below comes from one CI run (`.ci/run`, which makes `make check`) on commit da738d5, copied from
+records. Every figure below comes from one CI run (`.ci/run`, which makes `make check`) on commit fd7bb6d, copied from
 build/signoff/kakrel/spec/table.md of that run, and the plots are drawn from the same run by `make plots`. Seven
 configurations end in SIGNOFF PASS and signoff/kakrel.toml in SIGNOFF OPEN, with the amplifier's offset the one row
 in signoff/pending. Every receiver cell is simulated from its extracted layout (capacitance only), with the fingers of
@@ -96,15 +96,15 @@ slack and violation rows from the routed sar_cal.
 | wrong decisions of data after the first 30 bits of the chip testbench's 0 to 20 uA PRBS7 | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | los high while dark, at the end of the calibration | at least 1 | 1 | level | tt | 1 | 1 | met on the schematic |
 | los high at any time during the last 64 bits of the chip testbench's data | at most 0 | 0 | level | tt | 0 | 0 | met on the schematic |
-| PRBS7 light, peak to peak, at which los asserts, default los_th, slice -7, 0 and +7 | at least 0.4, at most 1.2 | 0.50694 | uA | ss_cold | 0.50694 | 0.88075 | met on the schematic |
-| PRBS7 light, peak to peak, at which los deasserts, default los_th, slice -7, 0 and +7 | at most 2 | 1.3609 | uA | ff_hot | 0.70787 | 1.3609 | met on the schematic |
+| quasi-static square-wave light, peak to peak, at which los asserts, default los_th, slice -7, 0 and +7 | at least 0.4, at most 1.2 | 0.50694 | uA | ss_cold | 0.50694 | 0.88075 | met on the schematic |
+| quasi-static square-wave light, peak to peak, at which los deasserts, default los_th, slice -7, 0 and +7 | at most 2 | 1.3609 | uA | ff_hot | 0.70787 | 1.3609 | met on the schematic |
 | los hysteresis, default los_th, slice -7, 0 and +7 | at least 2, at most 6 | 2.8655 | dB | ss_cold | 2.8655 | 3.7798 | met on the schematic |
 | los assert level over mismatch | at least 0.4, at most 1.2 | 0.43266 | uA | ss_cold sample 16 | 0.43266 | 1.0173 | met on the schematic |
 | los deassert level over mismatch | at most 2 | 1.5359 | uA | ff_hot sample 12 | 0.64437 | 1.5359 | met on the schematic |
 | los hysteresis over mismatch | at least 2, at most 6 | 2.3489 | dB | ss_cold sample 10 | 2.3489 | 5.1433 | met on the schematic |
 | los transitions on a slow ramp of the light down through the assert level, and on one back up through the deassert level, with noise | at least 1, at most 1 | 1 | transitions | tt | 1 | 1 | met on the schematic |
 | los assert after 0 to 20 uA PRBS7 goes dark | at most 5 | 0.6911 | us | ff_hot | 0.338 | 0.6911 | met on the schematic |
-| los deassert after 0 to 2 uA PRBS7 appears | at most 5 | 0.644 | us | ss_cold | 0.312 | 0.644 | met on the schematic |
+| los deassert after 0 to 2 uA PRBS7 appears 3.5 us after full-scale light goes dark | at most 5 | 0.644 | us | ss_cold | 0.312 | 0.644 | met on the schematic |
 | transitions of dout and data while los is high with squelch_en high | at most 0 | 0 | transitions | tt | 0 | 0 | met on the schematic |
 | dout_p - dout_n peak to peak into 100 fF per side | at least 400 | 594.36 | mV | ff_cold | 594.36 | 824.54 | met on the schematic |
 | power of the limiting amplifier and detector from vdd_la during data | at most 2.5 | 1.6773 | mW | tt | 1.6773 | 1.6773 | met on the schematic |
@@ -328,10 +328,12 @@ On a fresh machine `make chip` and `make check` each install the Python packages
 Debian tools that the flow and the planted faults call (patch, time, python3-yaml) before anything else, so these
 two commands are all the set-up there is.
 
-`.ci/run` installs what it needs and runs `make check`. Its run on commit da738d5, on a clean clone with ../shared
-beside it and an empty HOME, took 5 min 0 s on 8 cores and 1518.9 s of CPU (1461.8 s user, 57.1 s system), measured
-with /usr/bin/time around the whole of .ci/run. The run on commit 81ed88d, before the limiting amplifier, took
-3 min 53 s and 1033 s. On a 2-core machine the same work needs about half its CPU time in wall time, near 13 minutes.
+`.ci/run` installs what it needs and runs `make check`. Its run on commit fd7bb6d, on a clean clone with ../shared
+beside it and an empty HOME, took 8 min 8 s on 8 cores and 2336.2 s of CPU (2245.9 s user, 90.4 s system), measured
+with /usr/bin/time around the whole of .ci/run. The run on commit da738d5 ran the same testbenches with the same
+results in 5 min 0 s and 1518.9 s of CPU, on an earlier day, and the cause of the difference was not traced. The
+run on commit 81ed88d, before the limiting amplifier, took 3 min 53 s and 1033 s. On a 2-core machine the same work
+needs about half its CPU time in wall time, near 20 minutes.
 
 The limiting amplifier's testbenches were held to 30% of the spec check's CPU time. Both runs below are
 `/usr/bin/time -v taskset -c 0,1 signoff run ...` on the tree of commit c4c2db4, one after the other on this machine
