@@ -351,9 +351,10 @@ levels in the rows and tables are therefore levels of quasi-static square-wave l
 The los_time testbench runs the whole chain with PRBS7 light at 125 Mb/s. It starts from the trimmed operating
 point with the coupling charged at the full-scale mean, sends 600 ns of 0 to 20 uA, and then goes dark. It times
 the assert from the moment the light goes dark, and the deassert after 0 to 2 uA PRBS7 appears 3.5 us after
-full-scale light goes dark. The 100 ns high-pass keeps the coupling's baseline out of the rectifier, so the assert takes well under a microsecond at every
-corner. Light that appears after a longer dark period, such as the first light after cal_done, deasserts los later,
-because the step of its mean through the coupling holds stages 1 and 2 at their limit until the coupling settles.
+full-scale light goes dark. The 100 ns high-pass keeps the coupling's baseline out of the rectifier, so the assert
+takes well under a microsecond at every corner. Light that appears after a longer dark period, such as the first
+light after cal_done, deasserts los later, because the step of its mean through the coupling holds stages 1 and 2 at
+their limit until the coupling settles.
 
 The amplifier's input-referred offset is the one row not met: its sigma over the 16 fixed-seed samples at tt is
 2.20 mV against 2 mV in the run above. The first pair's gate area sets it, and that area is bounded by the
